@@ -1,0 +1,31 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl typical test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and undo in memory when runs overlap
+build/xschem/%.spice: design/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+rtl: build/rtl/f0_meter.vvp
+
+build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/f0_meter_cosim.sv rtl/f0_meter.sv
+
+typical: all
+	signoff sim signoff/shrellow.toml channel --corner tt
+
+test: all
+	tclsh tests/run.tcl
+	signoff run signoff/shrellow.toml; status=$$?; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* Shrellow channel
+
+.include biquad.spice
+.include meter_logic.spice
+
+.subckt shrellow vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd vss
+
+* bias
+xbank iref a0 a1 a2 test t1 t2 t3 t4 icmp istep irst vcn vcp vdd vss bias_bank
+
+* filter
+xcore vin vstep vcm vout v1 test hold t1 t2 t3 t4 vcn vcp vdd vss biquad
+
+* test mode
+xstep vcm vstep test istep vdd vss step_ref
+xcmp vout vcm cmp test icmp vdd vss hyst_comp
+xpower test clk cmp irst sdo_m valid_m hold_m vddm clk_m cmp_m rst_n sdo sdo_valid hold vdd vss meter_power
+xmeter clk_m rst_n cmp_m sdo_m valid_m hold_m vddm vss meter_logic
+
+.ends shrellow

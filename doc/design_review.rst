@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had no
+part in it, working from the requirements and the plan alone, by reading and hand
+calculation. No circuit was simulated in the review. The table keeps each
+finding with the fix carried into the plan and the test or run that covers it.
+The last column says whether that run has been made on the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run made
+   * - DR1
+     - Test mode at tt and A = 1: a 5 mV kick grows 4.8 times over the counted
+       window and the ±3 mV hysteresis shortens the window by 2.4 counts; 3 mV
+       of Gm2 and comparator offset gives −4.9 counts and +2.7 % on f0.
+     - serious
+     - Gm4 reversed at IQ/4 from a bank test leg, a fixed 20 mV kick, and the
+       code averaged over a rising-edge and a falling-edge window.
+     - testmode rows at every corner; a testmode run over 10 mismatch samples
+     - corners: see README results; the 10-sample run is not made yet
+   * - DR2
+     - Test entered at code 6 reads f0 3.9 % low from tanh compression; code 0
+       gives no kick; a tone on vin or an earlier oscillation leaves C1 and C2
+       charged.
+     - serious
+     - a[2:0] ignored in test mode, Gm1 on its 4·IQ leg; hold_sw ties vout and
+       v1 to vcm during reset and 16 cycles after.
+     - the testmode bench enters test mode at code 0 under a 25 mVrms tone
+     - yes
+   * - DR3
+     - The meter's leakage, decap fill and running clock add 90 to 230 nW on
+       the shared supply, invisible to a co-simulated bench.
+     - serious
+     - meter_power: thick-oxide header switched by test, isolation of the
+       meter's inputs and outputs, clock gated; fill cells only in the flow.
+     - power row (header leakage is in the transistor run); the flow's leakage
+       report; logic bench case with test low
+     - power row: yes; flow and logic bench are not built yet
+   * - DR4
+     - Supply ramping with test already high leaves the meter's flops unknown,
+       and test releases every asynchronous clear against the clock.
+     - serious
+     - meter_power holds reset about 20 µs after its rail is up; the meter
+       releases reset through two flops on clk.
+     - logic_reset row; logic bench cases for power-up in test mode and a
+       reset released mid-cycle
+     - not built yet (pending)
+   * - DR5
+     - A die that does not oscillate never closes a window, so no code is ever
+       shifted out.
+     - serious
+     - watchdog loads 1023 if no window has closed 560 cycles after reset
+       release.
+     - logic bench case with cmp held low
+     - not built yet (pending)
+   * - DR6
+     - ff_hot: a 1/10 µm reference diode sits at 1.7 UT, every saturated leg
+       copies it 22 % high and f0 reaches 1.85 kHz.
+     - serious
+     - long narrow bank units (L ≥ 20 µm) so the diode keeps VDS ≥ 4 UT; bench
+       iref source impedance 100 GΩ.
+     - f0 row at ff_hot; the crossing run at ff, 70 C and 1.08 V
+     - f0 row: yes; crossing run not made yet
+   * - DR7
+     - tt and ff_hot over 30 samples: loading, mirror poles and OTA mismatch
+       put the top sample of Q at 4.9 to 5.0.
+     - serious
+     - nominal Q centred at 4.0 by the bank's IQ ratio; OTA mismatch in the
+       spread budget.
+     - q_mismatch and ring_down rows at every corner
+     - yes
+   * - DR8
+     - ss_cold: a 1/10 µm degenerated input stack needs 0.74 V of gate against
+       vcm = 0.54 V and squeezes the tail, so f0 falls to about 940 Hz.
+     - serious
+     - input and degeneration devices at W/L ≥ 4; input stack in the headroom
+       budget.
+     - f0 row at ss_cold; the ota_headroom row (wlr_ota DC bench with a 28 nA
+       tail) at every corner
+     - yes
+   * - DR9
+     - VL ∝ UT (1 + κ)/κ² moves 1.6 times as much as n, and a 1 GΩ iref source
+       removes 4 % at ss_cold, so f0 spreads −16 % to +21 %.
+     - minor
+     - budget carries the κ sensitivity; iref source impedance 100 GΩ.
+     - f0 row at every corner
+     - yes
+   * - R2.1
+     - The filter core is never assembled: the four OTAs, the bank and the
+       capacitors are drawn as separate cells and joined only in SPICE, so LVS
+       never checks the joins, DRC never sees neighbours, and extraction has no
+       coupling between the core's high-impedance nets.
+     - serious
+     - the core is drawn as one cell in Magic Tcl (four wlr_ota, bias_bank,
+       cap_pair placed and routed), with DRC, LVS and extraction on that cell,
+       and its netlist used in the main configuration.
+     - the core's own configuration of kind analog
+     - not built yet (pending, no layout exists)
+
+R2.1 comes from a second reading of the plan against the requirements, also
+done without simulation.

@@ -1,0 +1,106 @@
+# Distortion of the thd bench's transients and the largest input within the THD bound
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval thd {}
+
+# Amplitude of harmonic k over the last whole periods, trapezoidal Fourier integral
+proc thd::harmonic {times values frequency periods k} {
+    set t_end [lindex $times end]
+    set t_start [expr {$t_end - $periods / double($frequency)}]
+    if {$t_start < [lindex $times 0]} {
+        error "the waveform is shorter than $periods periods"
+    }
+    set omega [expr {2 * acos(-1) * $k * $frequency}]
+    set last_time $t_start
+    set last_value [waveform::value_at $times $values $t_start]
+    set cosine 0.0
+    set sine 0.0
+    foreach time $times value $values {
+        if {$time <= $t_start} continue
+        set step [expr {$time - $last_time}]
+        set cosine [expr {$cosine + 0.5 * $step * ($value * cos($omega * $time) + $last_value * cos($omega * $last_time))}]
+        set sine [expr {$sine + 0.5 * $step * ($value * sin($omega * $time) + $last_value * sin($omega * $last_time))}]
+        set last_time $time
+        set last_value $value
+    }
+    return [expr {2.0 / ($t_end - $t_start) * hypot($cosine, $sine)}]
+}
+
+# THD in percent, harmonics 2 to 10
+proc thd::percent {times values frequency {periods 4}} {
+    set fundamental [thd::harmonic $times $values $frequency $periods 1]
+    if {$fundamental <= 0} {
+        error "no fundamental at $frequency Hz"
+    }
+    set power 0.0
+    for {set k 2} {$k <= 10} {incr k} {
+        set power [expr {$power + [thd::harmonic $times $values $frequency $periods $k] ** 2}]
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# Largest level whose THD stays within bound: the first upward crossing, interpolated.
+# Returns {level kind}, kind being crossing, below_range or above_range.
+proc thd::largest_level {levels percents bound} {
+    if {[llength $levels] == 0 || [llength $levels] != [llength $percents]} {
+        error "levels and THD values do not pair up"
+    }
+    set pairs [lsort -real -index 0 [lmap level $levels percent $percents {list $level $percent}]]
+    lassign [lindex $pairs 0] last_level last_percent
+    if {$last_percent > $bound} {
+        return [list 0 below_range]
+    }
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair level percent
+        if {$percent > $bound} {
+            set level [expr {$last_level + ($level - $last_level) * ($bound - $last_percent) / ($percent - $last_percent)}]
+            return [list $level crossing]
+        }
+        set last_level $level
+        set last_percent $percent
+    }
+    return [list $last_level above_range]
+}
+
+proc thd::main {folder} {
+    set list_file [file join $folder thd_levels.txt]
+    if {![file readable $list_file]} {
+        error "no level list $list_file"
+    }
+    set channel [open $list_file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set levels {}
+    set percents {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+            error "$list_file: cannot read '$line'"
+        }
+        lassign $line level frequency name
+        set table [waveform::read_table [file join $folder $name] 2]
+        set percent [thd::percent [dict get $table 0] [dict get $table 1] $frequency]
+        puts [format "thd_%s_pct = %.4f" [string map {. p} $level] $percent]
+        lappend levels $level
+        lappend percents $percent
+    }
+    lassign [thd::largest_level $levels $percents 2.0] level kind
+    switch $kind {
+        below_range {puts "note: THD exceeds 2 % at the smallest level run"}
+        above_range {puts "note: THD stays within 2 % up to the largest level run, so vin_max_mvrms is a lower bound"}
+    }
+    puts [format "vin_max_mvrms = %.3f" $level]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/thd.tcl FOLDER"
+        exit 2
+    }
+    if {[catch {thd::main [lindex $argv 0]} message]} {
+        puts stderr "thd: $message"
+        exit 1
+    }
+}

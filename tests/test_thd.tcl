@@ -1,0 +1,92 @@
+# THD and the largest level within the bound
+
+source [file join $here .. scripts thd.tcl]
+
+proc tone {frequency amplitude third {phase 0.3} {count 20000} {step 1e-6}} {
+    set times {}
+    set values {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set time [expr {$i * $step}]
+        lappend times $time
+        lappend values [expr {0.6 + $amplitude * sin($omega * $time) + $third * sin(3 * $omega * $time + $phase)}]
+    }
+    return [list $times $values]
+}
+
+test thd-known-3pct {a 3 % third harmonic reads 3 %} -body {
+    lassign [tone 1400 0.03 0.0009] times values
+    format %.3f [thd::percent $times $values 1400]
+} -result 3.000
+
+test thd-pure-tone {a clean tone reads near zero} -body {
+    lassign [tone 1400 0.03 0.0] times values
+    expr {[thd::percent $times $values 1400] < 0.01}
+} -result 1
+
+test thd-uneven-steps {uneven time steps give the same answer} -body {
+    lassign [tone 1400 0.03 0.0006] times values
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values index [lsearch -all $times *] {
+        if {$index % 3 != 1} {lappend kept_times $time; lappend kept_values $value}
+    }
+    format %.2f [thd::percent $kept_times $kept_values 1400]
+} -result 2.00
+
+test thd-too-short {a record shorter than the window fails} -body {
+    lassign [tone 1400 0.03 0.0 0.3 1000] times values
+    thd::percent $times $values 1400
+} -returnCodes error -match glob -result {*shorter than*}
+
+test level-interpolated {the 2 % crossing is interpolated between levels} -body {
+    lassign [thd::largest_level {10 20 40} {0.5 1.0 3.0} 2.0] level kind
+    list [format %.1f $level] $kind
+} -result {30.0 crossing}
+
+test level-any-order {levels given high to low give the same crossing} -body {
+    lassign [thd::largest_level {40 20 10} {3.0 1.0 0.5} 2.0] level kind
+    list [format %.1f $level] $kind
+} -result {30.0 crossing}
+
+test level-first-crossing {a THD that dips again above the first crossing does not count} -body {
+    lassign [thd::largest_level {10 20 30 40} {0.5 2.5 1.0 1.5} 2.0] level kind
+    list [format %.2f $level] $kind
+} -result {17.50 crossing}
+
+test level-below-range {THD over the bound at the smallest level gives zero} -body {
+    thd::largest_level {10 20} {2.5 4.0} 2.0
+} -result {0 below_range}
+
+test level-above-range {THD within the bound everywhere gives the largest level as a lower bound} -body {
+    thd::largest_level {20 10} {0.4 0.2} 2.0
+} -result {20 above_range}
+
+test level-unpaired {levels without THD values fail} -body {
+    thd::largest_level {10 20} {0.5} 2.0
+} -returnCodes error -match glob -result {*pair*}
+
+test thd-main-garbled {a garbled waveform file fails} -body {
+    set folder [makeDirectory thd_garbled]
+    makeFile "# level_mvrms frequency_hz file\n25 1400 wave.txt\n" thd_levels.txt $folder
+    file copy -force [file join $here cases garbled_wave.txt] [file join $folder wave.txt]
+    thd::main $folder
+} -returnCodes error -match glob -result {*not a number*}
+
+test thd-main-missing {a missing level list fails} -body {
+    thd::main [makeDirectory thd_empty]
+} -returnCodes error -match glob -result {no level list*}
+
+test thd-main-known {the command prints each level and the crossing} -body {
+    set folder [makeDirectory thd_known]
+    set list "# level_mvrms frequency_hz file\n"
+    foreach {level third} {10 0.0001 40 0.0012} {
+        lassign [tone 1400 [expr {$level * 1e-3}] [expr {$level * 1e-3 * $third}]] times values
+        set channel [open [file join $folder wave_$level.txt] w]
+        foreach time $times value $values {puts $channel "$time $value"}
+        close $channel
+        append list "$level 1400 wave_$level.txt\n"
+    }
+    makeFile $list thd_levels.txt $folder
+    thd::main $folder
+} -output "thd_10_pct = 0.0100\nthd_40_pct = 0.1200\nnote: THD stays within 2 % up to the largest level run, so vin_max_mvrms is a lower bound\nvin_max_mvrms = 40.000\n"
