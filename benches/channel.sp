@@ -1,6 +1,7 @@
 Shrellow channel with the gain word stepped under a tone
 
 .include ../design/shrellow.spice
+.include ../design/meter_logic.spice
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -12,7 +13,9 @@ cref vdd iref 1p
 
 * audio source
 .param frequency=1.4k
-vin vin_src 0 dc {vdd/2} ac 1 sin({vdd/2} 5m {frequency})
+.csparam frequency={frequency}
+vin vin_mid 0 {vdd/2}
+vtone vin_src vin_mid sin(0 5m {frequency})
 rin vin_src vin 10k
 
 * gain word stepped 1 to 6 every 7 ms, bandpass mode
@@ -33,16 +36,9 @@ xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-ac dec 200 300 6k
-meas ac gain max vm(vout)
-let edge = gain / sqrt(2)
-meas ac f_low when vm(vout)=$&edge rise=1
-meas ac f_high when vm(vout)=$&edge fall=1
-let f0_hz = sqrt(f_low * f_high)
-print f0_hz
-set frequency = "$&f0_hz"
-alterparam frequency = $frequency
-reset
+* One transient only. The co-simulated meter starts once per ngspice run, and
+* any later analysis finds it without ports, so the tone sits at the nominal
+* f0 rather than at an f0 measured first.
 save v(vout)
 tran 5u 42m 0 5u
 
@@ -51,7 +47,7 @@ let gain_err_pct = 0
 let code = 1
 while code le 6
   let t_end = 7m * code - 10u
-  let t_start = t_end - 2 / $frequency
+  let t_start = t_end - 2 / frequency
   meas tran swing pp v(vout) from=$&t_start to=$&t_end
   let gain_code = swing / 2 / 5m
   let error = 100 * abs(gain_code / code - 1)

@@ -1,6 +1,7 @@
 Shrellow input-referred noise at A = 6
 
 .include ../design/shrellow.spice
+.include ../design/meter_logic_off.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Shrellow supply power at A = 6
 
 .include ../design/shrellow.spice
+.include ../design/meter_logic_off.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Shrellow power-up settling
 
 .include ../design/shrellow.spice
+.include ../design/meter_logic_off.spice
 
 * supply and references
 * 100 us supply ramp

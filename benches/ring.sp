@@ -1,6 +1,7 @@
 Shrellow step response at A = 1
 
 .include ../design/shrellow.spice
+.include ../design/meter_logic_off.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -149,3 +149,21 @@ C {lab_pin.sym} 2600 1220 0 1 {name=l85 lab=out}
 C {lab_pin.sym} 2600 1280 0 1 {name=l86 lab=vss}
 T {estimated wire load to meter_power} 2540 1300 0 0 0.16 0.16 {}
 T {Cw capacitors are estimated wire loads.} 2300 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 2280 300 0 0 {name=l88 lab=en}
+C {lab_pin.sym} 2320 330 0 1 {name=l89 lab=ibias}
+C {lab_pin.sym} 2320 300 0 1 {name=l90 lab=vdd}
+T {parks the tail at vdd when off so that the pair is cut off; without it the tail floats and the channel DC point fails at ss_cold} 2240 350 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MOl l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 270 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 2580 300 0 0 {name=l92 lab=en}
+C {lab_pin.sym} 2620 330 0 1 {name=l93 lab=left}
+C {lab_pin.sym} 2620 300 0 1 {name=l94 lab=vdd}
+T {parks left at vdd when off; the unbiased latch has no unique DC point} 2540 350 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 300 0 0 {name=MOr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 2880 300 0 0 {name=l96 lab=en}
+C {lab_pin.sym} 2920 330 0 1 {name=l97 lab=right}
+C {lab_pin.sym} 2920 300 0 1 {name=l98 lab=vdd}
+T {parks right at vdd when off, same as MOl to keep the pair balanced} 2840 350 0 0 0.16 0.16 {}

@@ -1,7 +1,6 @@
 * Shrellow channel
 
 .include biquad.spice
-.include meter_logic.spice
 
 .subckt shrellow vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd vss
 

@@ -196,3 +196,15 @@ C {lab_pin.sym} 700 920 0 1 {name=l117 lab=vstep}
 C {lab_pin.sym} 700 980 0 1 {name=l118 lab=vss}
 T {estimated wire load to in_mux} 640 1000 0 0 0.16 0.16 {}
 T {Cw capacitors are estimated wire loads.} 600 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 950 0 0 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 920 0 1 {name=l119 lab=tail}
+C {lab_pin.sym} 980 950 0 0 {name=l120 lab=en_b}
+C {lab_pin.sym} 1020 980 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1020 950 0 1 {name=l122 lab=vss}
+T {off-state pull-down of the tail, minimum size; without it the tail floats and the channel DC point fails} 940 1000 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 950 0 0 {name=MOs l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 920 0 1 {name=l123 lab=vstep}
+C {lab_pin.sym} 1580 950 0 0 {name=l124 lab=en_b}
+C {lab_pin.sym} 1620 980 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 1620 950 0 1 {name=l126 lab=vss}
+T {off-state pull-down of vstep, minimum size, off in test mode} 1540 1000 0 0 0.16 0.16 {}

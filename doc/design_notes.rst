@@ -31,3 +31,99 @@ Reset value of the meter's outputs
    (1) only at its first time step, with an "impossible delay" warning, so
    hold read 0 at the operating point. The wrapper sends hold inverted, and
    the SPICE instance inverts it back.
+
+Circuits
+--------
+
+Hysteresis with a pMOS input pair
+   The first hyst_comp had a pMOS input pair and did not give the hysteresis
+   it was sized for at vcm. The pair is now nMOS, its tail fed by the bank's
+   icmp leg.
+
+Long thin-oxide nMOS leak more than short ones
+   As off switches, long sg13_lv_nmos leaked more than minimum-length ones,
+   so a long unit turned off at its gate does not turn a leg off. Every
+   switched leg is a long unit in series with its own minimum-length
+   thick-oxide switch.
+
+Triode mirror diode in step_ref at ff_hot
+   step_ref's thin-oxide nMOS mirror diode sat too low at ff_hot and its copy
+   left saturation. The mirror is now two 8/10 µm thick-oxide devices.
+
+Thin-oxide 1/10 µm units copied 25 to 35 % high
+   A thin-oxide 1/10 µm nMOS mirror copied 25 to 35 % high. The bank units
+   are 1/20 µm thick-oxide devices.
+
+Slow settling of step_ref
+   With a one-unit tail, step_ref settled too slowly after test entry. The
+   tail is two bank units, 8 nA.
+
+Channel operating point with unbiased test blocks
+   In bandpass mode the bank's istep and icmp legs are off. The tail, the
+   mirror and vstep of step_ref then floated, and the cross-coupled load of
+   hyst_comp had no current, so it had no unique DC point. gmin and source
+   stepping failed at tt and ss_cold, and the transient operating point
+   ngspice fell back to was wrong (vcn 0.08 V in place of 0.21 V, Gm2 and Gm3
+   tails 7 times too large). Minimum-size switches on the inverted enable now
+   park step_ref's tail and vstep at vss and hyst_comp's tail, left and right
+   at vdd. The operating point converges by dynamic gmin stepping at tt,
+   ss_cold and ff_hot (schematic, ac bench run by hand at each corner).
+
+Q centred at 4.0
+   With IQ at 9 units and Iτ at 32, the IQ ratio alone gives Q = 3.56, but
+   the ac bench measured Q = 3.80 and a midband gain of 1.08 at A = 1. The
+   OTAs' internal poles add phase in the gyrator loop, which takes about 0.7
+   units off the effective Gm4. IQ is now 8.5 units (eight units and one half
+   unit made of two units in series) and the Gm1 legs 8, 16 and 32 units:
+   Q = 4.02 and midband gain 1.03 at tt (ac bench run by hand, schematic).
+
+f0 rises 40 % at ff_hot
+   The thin-oxide degeneration diodes of the WLR OTA at W/L = 4 carry 1.7 nA
+   in Gm1 and Gm4 and sit at VGS = VDS ≈ 50 mV, 2 UT, out of saturation. Their
+   conductance rises with temperature and fast process, so Gm per unit of
+   PTAT current rises 24 % from 27 to 70 °C and 14 % from tt to ff, and f0
+   reaches 1.96 kHz at ff_hot against 1.75 kHz. Three attempts, run by hand on
+   the ac bench at tt, ss_cold and ff_hot: thick-oxide diodes at W/L = 4 hold
+   Gm within ±2.5 % over process and temperature alone but take 0.35 V of
+   headroom, and f0 collapses to 224 Hz at ss_cold; at W/L = 20 and 40 (L =
+   0.5 µm) f0 at ss_cold is 176 Hz and 241 Hz. The diodes stay thin-oxide and
+   the f0 row at ff_hot is open.
+
+Gain steps short at ff_hot
+   The same unsaturated diodes make Gm per unit of tail current fall as the
+   tail rises, because a larger current lifts VGS and saturates the diodes
+   more. At ff_hot the midband gain at codes 1 to 6 is 1.04, 1.86, 2.61,
+   3.33, 4.02 and 4.70, 22 % short at A = 6, while ss_cold is within 1.7 %
+   and tt within 5.8 % (channel bench run by hand at each corner, schematic).
+   Only tt is a row for this figure, and it is met there. The fix is the same
+   as for f0 at ff_hot: degeneration that stays saturated at every corner.
+
+Benches and co-simulation
+-------------------------
+
+The meter runs once per ngspice run
+   Icarus, behind ``d_cosim``, runs its simulation once per process. Every
+   later analysis prints "This VVP simulation has already run and can not be
+   reused" and a warning that the meter has no ports, which voids a sign-off
+   run, and a ``reset`` reloads the circuit into the same state. The codes
+   bench hung at its fifth ``reset`` and the thd bench at ss_cold hung in its
+   fifth analysis. The benches that stay in bandpass mode now include
+   meter_logic_off.spice, the meter with its rail off, whose outputs follow
+   the dead rail. The testmode and channel benches keep the co-simulated
+   meter and run one transient each. The testmode bench takes the bandpass
+   f0 from a ring-down before test entry, f0 = sqrt(fd² + (α/2π)²), and the
+   channel bench drives its tone at the nominal 1.4 kHz.
+
+``stop when`` outlives its transient
+   The testmode bench stops 130 µs after the first word starts, with
+   ``stop when``. A condition on ``time`` left in place made the ac analysis
+   that follows print "time: no such node" at every point. The bench deletes
+   its stop conditions after the transient.
+
+Hold release taken for an edge
+   At hold release vout wiggles a fraction of a millivolt about vcm, and the
+   first decoder of the testmode bench counted those zero crossings as edges
+   of the oscillation. At ff_hot it reported a two-period time of 98.8 counts
+   against a code of 105, while vout's period gave 105.5. Crossings now count
+   only once vout has swung 1 mV past vcm, and the reference is the mean of
+   every two-period window between hold and the word.

@@ -25,7 +25,8 @@ The last column says whether that run has been made on the current design.
      - Gm4 reversed at IQ/4 from a bank test leg, a fixed 20 mV kick, and the
        code averaged over a rising-edge and a falling-edge window.
      - testmode rows at every corner; a testmode run over 10 mismatch samples
-     - corners: see README results; the 10-sample run is not made yet
+     - testmode rows: yes, every corner, met on the schematic; the 10-sample
+       run: no (pending)
    * - DR2
      - Test entered at code 6 reads f0 3.9 % low from tanh compression; code 0
        gives no kick; a tone on vin or an earlier oscillation leaves C1 and C2
@@ -43,7 +44,8 @@ The last column says whether that run has been made on the current design.
        meter's inputs and outputs, clock gated; fill cells only in the flow.
      - power row (header leakage is in the transistor run); the flow's leakage
        report; logic bench case with test low
-     - power row: yes; flow and logic bench are not built yet
+     - power row: yes, met; the flow and the logic bench: no, not built
+       (pending)
    * - DR4
      - Supply ramping with test already high leaves the meter's flops unknown,
        and test releases every asynchronous clear against the clock.
@@ -68,7 +70,9 @@ The last column says whether that run has been made on the current design.
      - long narrow bank units (L ≥ 20 µm) so the diode keeps VDS ≥ 4 UT; bench
        iref source impedance 100 GΩ.
      - f0 row at ff_hot; the crossing run at ff, 70 C and 1.08 V
-     - f0 row: yes; crossing run not made yet
+     - f0 row: yes, and unmet at ff_hot (1.96 kHz, pending) for another
+       cause, unsaturated OTA degeneration diodes; the crossing run: no
+       (pending)
    * - DR7
      - tt and ff_hot over 30 samples: loading, mirror poles and OTA mismatch
        put the top sample of Q at 4.9 to 5.0.
@@ -76,7 +80,7 @@ The last column says whether that run has been made on the current design.
      - nominal Q centred at 4.0 by the bank's IQ ratio; OTA mismatch in the
        spread budget.
      - q_mismatch and ring_down rows at every corner
-     - yes
+     - yes; ring_down met, q_mismatch unmet at ff_hot (3.17, pending)
    * - DR8
      - ss_cold: a 1/10 µm degenerated input stack needs 0.74 V of gate against
        vcm = 0.54 V and squeezes the tail, so f0 falls to about 940 Hz.
@@ -85,14 +89,15 @@ The last column says whether that run has been made on the current design.
        budget.
      - f0 row at ss_cold; the ota_headroom row (wlr_ota DC bench with a 28 nA
        tail) at every corner
-     - yes
+     - f0 row at ss_cold: yes, met (1.23 kHz); the ota_headroom bench: no,
+       not built (pending)
    * - DR9
      - VL ∝ UT (1 + κ)/κ² moves 1.6 times as much as n, and a 1 GΩ iref source
        removes 4 % at ss_cold, so f0 spreads −16 % to +21 %.
      - minor
      - budget carries the κ sensitivity; iref source impedance 100 GΩ.
      - f0 row at every corner
-     - yes
+     - yes; met at tt and ss_cold, unmet at ff_hot (pending)
    * - R2.1
      - The filter core is never assembled: the four OTAs, the bank and the
        capacitors are drawn as separate cells and joined only in SPICE, so LVS

@@ -30,20 +30,98 @@ proc testcode::first_code {times clock sdo valid threshold {bits 10}} {
     return [list $code $end]
 }
 
-# Two-period time of vout about vcm after hold falls: the mean over the first
-# two windows of rising crossings and of falling crossings
-proc testcode::two_period_time {times difference from} {
-    set rising [waveform::crossings $times $difference 0.0 rise $from]
-    set falling [waveform::crossings $times $difference 0.0 fall $from]
-    if {[llength $rising] < 4 || [llength $falling] < 4} {
-        error "vout crosses vcm [llength $rising] times up and [llength $falling] times down after hold, 4 of each are needed"
+# Zero crossings of a difference that are confirmed by a swing beyond +-band.
+# The first swing only sets the state, so the wiggle of vout at hold release,
+# a fraction of a millivolt about vcm, is never taken for an edge.
+# Returns {rising falling}.
+proc testcode::swing_crossings {times difference band from to} {
+    set rising {}
+    set falling {}
+    set state unknown
+    set last_up {}
+    set last_down {}
+    set last_time {}
+    set last_value {}
+    foreach time $times value $difference {
+        if {$time < $from || $time > $to} continue
+        if {$last_time ne ""} {
+            if {$last_value < 0 && $value >= 0} {
+                set last_up [expr {$last_time + ($time - $last_time) * $last_value / ($last_value - $value)}]
+            } elseif {$last_value >= 0 && $value < 0} {
+                set last_down [expr {$last_time + ($time - $last_time) * $last_value / ($last_value - $value)}]
+            }
+        }
+        if {$value > $band && $state ne "high"} {
+            if {$state eq "low" && $last_up ne ""} {lappend rising $last_up}
+            set state high
+        } elseif {$value < -$band && $state ne "low"} {
+            if {$state eq "high" && $last_down ne ""} {lappend falling $last_down}
+            set state low
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return [list $rising $falling]
+}
+
+# Two-period time of vout about vcm between hold falling and the word: the
+# mean of every two-period window of rising and of falling crossings there
+proc testcode::two_period_time {times difference from to {band 1e-3}} {
+    lassign [testcode::swing_crossings $times $difference $band $from $to] rising falling
+    if {[llength $rising] < 3 || [llength $falling] < 3} {
+        error "vout crosses vcm [llength $rising] times up and [llength $falling] times down between hold and the word, 3 of each are needed"
     }
     set windows {}
     foreach crossings [list $rising $falling] {
-        lappend windows [expr {[lindex $crossings 2] - [lindex $crossings 0]}]
-        lappend windows [expr {[lindex $crossings 3] - [lindex $crossings 1]}]
+        foreach start [lrange $crossings 0 end-2] end [lrange $crossings 2 end] {
+            lappend windows [expr {$end - $start}]
+        }
     }
-    return [expr {([tcl::mathop::+ {*}$windows]) / 4.0}]
+    return [expr {[tcl::mathop::+ {*}$windows] / double([llength $windows])}]
+}
+
+# Bandpass f0 from the ring-down after a step at t_start, up to t_end:
+# f0 = sqrt(fd^2 + (alpha / 2 pi)^2), fd from the zero crossings about the
+# level before the step, alpha from the decay of the extremes between them
+proc testcode::ring_f0 {times difference t_start t_end} {
+    set before {}
+    set ring_times {}
+    set ring_values {}
+    foreach time $times value $difference {
+        if {$time >= $t_start - 100e-6 && $time < $t_start} {
+            lappend before $value
+        } elseif {$time >= $t_start && $time <= $t_end} {
+            lappend ring_times $time
+            lappend ring_values $value
+        }
+    }
+    if {[llength $before] == 0 || [llength $ring_times] < 2} {
+        error "the waveform does not cover the ring-down from $t_start to $t_end s"
+    }
+    set level [expr {[tcl::mathop::+ {*}$before] / double([llength $before])}]
+    set ring_values [lmap value $ring_values {expr {$value - $level}}]
+
+    # skip the step's own edge
+    set crossings [waveform::crossings $ring_times $ring_values 0.0 both [expr {$t_start + 50e-6}]]
+    if {[llength $crossings] < 3} {
+        error "the ring-down crosses its level [llength $crossings] times, 3 are needed"
+    }
+    set count [expr {[llength $crossings] - 1}]
+    set half_period [expr {([lindex $crossings end] - [lindex $crossings 0]) / $count}]
+
+    set extremes {}
+    foreach from [lrange $crossings 0 end-1] to [lrange $crossings 1 end] {
+        set peak 0.0
+        foreach time $ring_times value $ring_values {
+            if {$time > $from && $time < $to && abs($value) > $peak} {
+                set peak [expr {abs($value)}]
+            }
+        }
+        lappend extremes $peak
+    }
+    set alpha [expr {log([lindex $extremes 0] / [lindex $extremes end]) / (($count - 1) * $half_period)}]
+    set damped [expr {1.0 / (2.0 * $half_period)}]
+    return [expr {hypot($damped, $alpha / (2 * acos(-1)))}]
 }
 
 # Mean clock period from its rising edges
@@ -56,17 +134,18 @@ proc testcode::clock_period {times clock threshold} {
 }
 
 proc testcode::main {folder} {
-    set reference [file join $folder testmode_f0.txt]
-    if {![file readable $reference]} {
-        error "no file $reference"
+    set setup [file join $folder testmode_times.txt]
+    if {![file readable $setup]} {
+        error "no file $setup"
     }
-    set channel [open $reference r]
+    set channel [open $setup r]
     set words [string trim [read $channel]]
     close $channel
-    if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
-        error "$reference: cannot read '$words'"
+    if {[llength $words] != 3 || ![string is double -strict [lindex $words 0]]
+            || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 2]]} {
+        error "$setup: cannot read '$words'"
     }
-    lassign $words f0_bandpass t_test
+    lassign $words t_step t_tone t_test
 
     set table [waveform::read_table [file join $folder testmode.txt] 7]
     set times [dict get $table 0]
@@ -77,18 +156,22 @@ proc testcode::main {folder} {
         error "the clock never rises"
     }
 
-    lassign [testcode::first_code $times $clock [waveform::column $table v(sdo)] [waveform::column $table v(sdo_valid)] $threshold] code t_end
+    set valid [waveform::column $table v(sdo_valid)]
+    lassign [testcode::first_code $times $clock [waveform::column $table v(sdo)] $valid $threshold] code t_end
     set holds [waveform::crossings $times [waveform::column $table v(xdut.hold)] $threshold fall $t_test]
     if {[llength $holds] == 0} {
         error "hold never falls after test entry"
     }
     set difference [lmap out [waveform::column $table v(vout)] cm [waveform::column $table v(vcm)] {expr {$out - $cm}}]
-    set window [testcode::two_period_time $times $difference [lindex $holds 0]]
+    set f0_bandpass [testcode::ring_f0 $times $difference $t_step $t_tone]
+    set t_word [lindex [waveform::crossings $times $valid $threshold rise] 0]
+    set window [testcode::two_period_time $times $difference [lindex $holds 0] $t_word]
     set period [testcode::clock_period $times $clock $threshold]
     set expected [expr {$window / $period}]
     set f0_code [expr {2.0 / ($code * $period)}]
 
     puts "code = $code"
+    puts [format "f0_bandpass_hz = %.2f" $f0_bandpass]
     puts [format "two_period_counts = %.3f" $expected]
     puts [format "f0_code_hz = %.2f" $f0_code]
     puts [format "t_code_ms = %.4f" [expr {($t_end - $t_test) * 1e3}]]

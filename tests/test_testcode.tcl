@@ -2,19 +2,45 @@
 
 source [file join $here .. scripts testcode.tcl]
 
-# A tester's view of one run: clock, a 10-bit word shifted on rising edges, hold, and vout as a sine
-proc test_run {code frequency {step 0.5e-6} {stop 4e-3} {hold_fall 0.5e-3} {word_start 3.0e-3}} {
+# A tester's view of one run: a bandpass ring-down after a step at 0.2 ms,
+# test entry at 1.5 ms, hold, vout as a sine, and a 10-bit word on sdo
+set t_step 0.2e-3
+set t_tone 1.4e-3
+set t_test 1.5e-3
+
+# ring-down of a bandpass at f0 and Q, 5 mV at its start
+proc ring {f0 q elapsed} {
+    set omega [expr {2 * acos(-1) * $f0}]
+    set alpha [expr {$omega / (2.0 * $q)}]
+    set damped [expr {sqrt($omega ** 2 - $alpha ** 2)}]
+    return [expr {5e-3 * exp(-$alpha * $elapsed) * sin($damped * $elapsed)}]
+}
+
+proc test_run {code frequency args} {
+    set options [dict merge {step 0.5e-6 stop 5.5e-3 hold_fall 2.0e-3 word_start 4.5e-3 wiggle 0.0 f0 1400.0} $args]
+    dict with options {}
     set period 10e-6
     set rows {}
     set omega [expr {2 * acos(-1) * $frequency}]
-    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
-        set phase [expr {fmod($time, $period) / $period}]
-        set clock [expr {$phase < 0.5 ? 1.2 : 0.0}]
+    set per_period [expr {round($period / $step)}]
+    set count [expr {round($stop / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set clock [expr {$index % $per_period < $per_period / 2 ? 1.2 : 0.0}]
         set bit_index [expr {int(floor(($time - $word_start) / $period))}]
         set valid [expr {$bit_index >= 0 && $bit_index < 10 ? 1.2 : 0.0}]
         set sdo [expr {$valid > 0 ? 1.2 * (($code >> (9 - $bit_index)) & 1) : 0.0}]
         set hold [expr {$time < $hold_fall ? 1.2 : 0.0}]
-        set vout [expr {$time < $hold_fall ? 0.6 : 0.6 + 0.03 * sin($omega * ($time - $hold_fall))}]
+        if {$time >= $::t_step && $time <= $::t_tone} {
+            set vout [expr {0.6 + [ring $f0 4.0 [expr {$time - $::t_step}]]}]
+        } elseif {$time < $hold_fall} {
+            set vout 0.6
+        } else {
+            set vout [expr {0.6 + 0.03 * sin($omega * ($time - $hold_fall))}]
+        }
+        if {$time >= $hold_fall && $time < $hold_fall + 4e-6} {
+            set vout [expr {$vout - $wiggle * sin(2 * acos(-1) * 500e3 * ($time - $hold_fall))}]
+        }
         lappend rows [list $time $vout 0.6 $hold $clock $sdo $valid]
     }
     return $rows
@@ -27,19 +53,61 @@ proc testcode::main_output {folder} {
     return [string trim $text]
 }
 
-proc write_run {folder rows {f0 1400.0} {t_test 0.0}} {
+proc write_run {folder rows} {
     set channel [open [file join $folder testmode.txt] w]
     puts $channel "time v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)"
     foreach row $rows {puts $channel $row}
     close $channel
-    makeFile "$f0 $t_test" testmode_f0.txt $folder
+    makeFile "$::t_step $::t_tone $::t_test" testmode_times.txt $folder
 }
+
+test ring-f0 {a ring of 1400 Hz at Q = 4 reads 1400 Hz, not its damped 1389 Hz} -body {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= 1.4e-3} {set time [expr {$time + 0.5e-6}]} {
+        lappend times $time
+        lappend values [expr {$time < $t_step ? 0.0 : [ring 1400.0 4.0 [expr {$time - $t_step}]]}]
+    }
+    format %.2f [testcode::ring_f0 $times $values $t_step $t_tone]
+} -result 1400.00
+
+test ring-short {a ring-down window with too few crossings fails} -body {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= 1.4e-3} {set time [expr {$time + 0.5e-6}]} {
+        lappend times $time
+        lappend values [expr {$time < $t_step ? 0.0 : [ring 1400.0 4.0 [expr {$time - $t_step}]]}]
+    }
+    testcode::ring_f0 $times $values $t_step 0.7e-3
+} -returnCodes error -match glob -result {the ring-down crosses its level*}
 
 test code-known {a word of 143 decodes MSB first, with the window of a 1400 Hz vout} -body {
     set folder [makeDirectory code_known]
     write_run $folder [test_run 143 1400.0]
     testcode::main $folder
-} -output "code = 143\ntwo_period_counts = 142.857\nf0_code_hz = 1398.60\nt_code_ms = 3.0998\ncode_err_counts = 0.143\nf0_err_pct = -0.100\n"
+} -output "code = 143\nf0_bandpass_hz = 1400.00\ntwo_period_counts = 142.857\nf0_code_hz = 1398.60\nt_code_ms = 3.0997\ncode_err_counts = 0.143\nf0_err_pct = -0.100\n"
+
+test code-hold-wiggle {a sub-millivolt wiggle across vcm at hold release is no edge} -body {
+    set folder [makeDirectory code_wiggle]
+    write_run $folder [test_run 143 1400.0 wiggle 0.6e-3]
+    lindex [split [testcode::main_output $folder] \n] 2
+} -result {two_period_counts = 142.857}
+
+test code-chirp {windows of a vout that speeds up are averaged, and only those before the word} -body {
+    set folder [makeDirectory code_chirp]
+    set rows {}
+    foreach row [test_run 150 1400.0] {
+        lassign $row time vout
+        if {$time >= 2.0e-3} {
+            set elapsed [expr {$time - 2.0e-3}]
+            set phase [expr {2 * acos(-1) * (1300.0 * $elapsed + 0.5 * 100.0 / 2.5e-3 * $elapsed ** 2)}]
+            set vout [expr {0.6 + 0.03 * sin($phase)}]
+        }
+        lappend rows [lreplace $row 1 1 $vout]
+    }
+    write_run $folder $rows
+    lindex [split [testcode::main_output $folder] \n] 2
+} -result {two_period_counts = 147.886}
 
 test code-bit-order {an asymmetric word catches a reversed bit order} -body {
     set folder [makeDirectory code_order]
@@ -49,14 +117,14 @@ test code-bit-order {an asymmetric word catches a reversed bit order} -body {
 
 test code-sign {a slow vout gives a negative count error and a low f0 against a faster bandpass f0} -body {
     set folder [makeDirectory code_sign]
-    write_run $folder [test_run 130 1400.0] 1600.0
+    write_run $folder [test_run 130 1400.0 f0 1600.0]
     set lines [split [testcode::main_output $folder] \n]
-    list [lindex $lines 4] [lindex $lines 5]
+    list [lindex $lines 5] [lindex $lines 6]
 } -result {{code_err_counts = -12.857} {f0_err_pct = -3.846}}
 
 test code-no-word {a run with sdo_valid low throughout fails} -body {
     set folder [makeDirectory code_none]
-    write_run $folder [test_run 143 1400.0 0.5e-6 2.5e-3]
+    write_run $folder [test_run 143 1400.0 stop 4.0e-3]
     testcode::main $folder
 } -returnCodes error -result {sdo_valid never rises}
 
@@ -69,11 +137,11 @@ test code-no-oscillation {a vout that stops crossing vcm fails} -body {
 test code-garbled {a short row fails} -body {
     set folder [makeDirectory code_garbled]
     file copy -force [file join $here cases garbled_testmode.txt] [file join $folder testmode.txt]
-    makeFile "1400 0" testmode_f0.txt $folder
+    makeFile "$t_step $t_tone $t_test" testmode_times.txt $folder
     testcode::main $folder
 } -returnCodes error -match glob -result {*columns where 7 were expected}
 
-test code-missing-f0 {a missing bandpass f0 fails} -body {
+test code-missing-times {a missing file of step and test times fails} -body {
     set folder [makeDirectory code_no_f0]
     testcode::main $folder
-} -returnCodes error -match glob -result {no file *testmode_f0.txt}
+} -returnCodes error -match glob -result {no file *testmode_times.txt}
