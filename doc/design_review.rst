@@ -87,10 +87,10 @@ The last column says whether that run has been made on the current design.
      - serious
      - input and degeneration devices at W/L ≥ 4; input stack in the headroom
        budget.
-     - f0 row at ss_cold; the ota_headroom row (wlr_ota DC bench with a 28 nA
-       tail) at every corner
-     - f0 row at ss_cold: yes, met (1.23 kHz); the ota_headroom bench: no,
-       not built (pending)
+     - f0 row at ss_cold; the ota_headroom row at every corner (ota_dc
+       bench, every OTA on its bank leg, the A = 6 leg at 24 nA at tt)
+     - yes, both met: f0 1.23 kHz at ss_cold; ota_headroom 211 mV at
+       ss_cold with a 21.8 nA tail, the A = 6 leg of the bank
    * - DR9
      - VL ∝ UT (1 + κ)/κ² moves 1.6 times as much as n, and a 1 GΩ iref source
        removes 4 % at ss_cold, so f0 spreads −16 % to +21 %.

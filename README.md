@@ -38,9 +38,10 @@ is drawn yet. CI judges every row at tt, ss_cold (1.08 V, 0 C) and ff_hot
 (1.32 V, 70 C) with `signoff run signoff/shrellow.toml`, which writes its
 figures to build/signoff/shrellow/report.json.
 
-At the corners the channel is not yet within every limit. f0 reaches 1.96 kHz
-at ff_hot, and one of 30 mismatch samples there has Q = 3.17, because the
-OTAs' degeneration diodes leave saturation hot (doc/design_notes.rst).
+At the corners the channel is not yet within every limit. In
+`signoff sim signoff/shrellow.toml ac --corner ff_hot` f0 is 1.96 kHz and one
+of 30 mismatch samples has Q = 3.17, because the OTAs' degeneration diodes
+leave saturation hot (doc/design_notes.rst).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -53,9 +54,10 @@ OTAs' degeneration diodes leave saturation hot (doc/design_notes.rst).
 | Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.079 % | codes |
 | Q from the step response, A = 1 | 3.2 to 4.8 | 4.00 | ring |
 | Settling of vout after a supply ramp | ≤ 10 ms | 5.65 ms | powerup |
-| First test code after test entry | ≤ 6 ms | TCODE | testmode |
-| Code against vout's two-period time | ±2 counts | TERR counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | TF0 % | testmode |
+| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 402 mV | ota_dc |
+| First test code after test entry | ≤ 6 ms | 3.59 ms | testmode |
+| Code against vout's two-period time | ±2 counts | −1.1 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | −0.91 % | testmode |
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
