@@ -67,7 +67,7 @@ Channel operating point with unbiased test blocks
    tails 7 times too large). Minimum-size switches on the inverted enable now
    park step_ref's tail and vstep at vss and hyst_comp's tail, left and right
    at vdd. The operating point converges by dynamic gmin stepping at tt,
-   ss_cold and ff_hot (schematic, ac bench run by hand at each corner).
+   ss_cold and ff_hot (schematic, benches/ac.sp in plain ngspice at each corner).
 
 Q centred at 4.0
    With IQ at 9 units and Iτ at 32, the IQ ratio alone gives Q = 3.56, but
@@ -75,15 +75,15 @@ Q centred at 4.0
    OTAs' internal poles add phase in the gyrator loop, which takes about 0.7
    units off the effective Gm4. IQ is now 8.5 units (eight units and one half
    unit made of two units in series) and the Gm1 legs 8, 16 and 32 units:
-   Q = 4.02 and midband gain 1.03 at tt (ac bench run by hand, schematic).
+   Q = 4.02 and midband gain 1.03 at tt (schematic, benches/ac.sp in plain ngspice).
 
 f0 rises 40 % at ff_hot
    The thin-oxide degeneration diodes of the WLR OTA at W/L = 4 carry 1.7 nA
    in Gm1 and Gm4 and sit at VGS = VDS ≈ 50 mV, 2 UT, out of saturation. Their
    conductance rises with temperature and fast process, so Gm per unit of
    PTAT current rises 24 % from 27 to 70 °C and 14 % from tt to ff, and f0
-   reaches 1.96 kHz at ff_hot against 1.75 kHz. Three attempts, run by hand on
-   the ac bench at tt, ss_cold and ff_hot: thick-oxide diodes at W/L = 4 hold
+   reaches 1.96 kHz at ff_hot against 1.75 kHz. Three attempts, each with benches/ac.sp
+   in plain ngspice at tt, ss_cold and ff_hot: thick-oxide diodes at W/L = 4 hold
    Gm within ±2.5 % over process and temperature alone but take 0.35 V of
    headroom, and f0 collapses to 224 Hz at ss_cold; at W/L = 20 and 40 (L =
    0.5 µm) f0 at ss_cold is 176 Hz and 241 Hz. The diodes stay thin-oxide and
@@ -93,10 +93,13 @@ Gain steps short at ff_hot
    The same unsaturated diodes make Gm per unit of tail current fall as the
    tail rises, because a larger current lifts VGS and saturates the diodes
    more. At ff_hot the midband gain at codes 1 to 6 is 1.04, 1.86, 2.61,
-   3.33, 4.02 and 4.70, 22 % short at A = 6, while ss_cold is within 1.7 %
-   and tt within 5.8 % (channel bench run by hand at each corner, schematic).
-   Only tt is a row for this figure, and it is met there. The fix is the same
-   as for f0 at ff_hot: degeneration that stays saturated at every corner.
+   3.32, 4.02 and 4.70, 22 % short at A = 6, while ss_cold gives 1.02 to 6.01
+   and tt 1.03 to 5.66 (schematic, benches/codes.sp in plain ngspice at each
+   corner). Only tt is a row for this figure, and it is met there. The fix is
+   the same as for f0 at ff_hot, degeneration that stays saturated at every
+   corner. At W/L ≥ 4 a thin-oxide diode cannot reach 4 UT at these currents,
+   so it needs a change to the plan and a review of it. The ota_dc bench shows
+   211 mV of input-stack headroom at ss_cold to spend on it.
 
 Benches and co-simulation
 -------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no
-part in it, working from the requirements and the plan alone, by reading and hand
-calculation. No circuit was simulated in the review. The table keeps each
+The plan of the channel was reviewed before design work from the requirements
+and the plan alone, by reading and hand calculation. No circuit was simulated
+in the review. The table keeps each
 finding with the fix carried into the plan and the test or run that covers it.
 The last column says whether that run has been made on the current design.
 
