@@ -14,8 +14,7 @@ cref vdd iref 1p
 * audio source
 .param frequency=1.4k
 .csparam frequency={frequency}
-vin vin_mid 0 {vdd/2}
-vtone vin_src vin_mid sin(0 5m {frequency})
+vin vin_src 0 dc {vdd/2} sin({vdd/2} 5m {frequency})
 rin vin_src vin 10k
 
 * gain word stepped 1 to 6 every 7 ms, bandpass mode

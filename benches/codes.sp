@@ -34,23 +34,11 @@ xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-* The gain word is changed with alter, never with reset: a reset reloads the
-* circuit, and the co-simulated meter cannot be started a second time.
-op
-let high = v(vdd)
-set v_high = "$&high"
 set f0_list = ( )
 set q_list = ( )
 foreach code 1 2 3 4 5 6
-  let bit2 = floor($code / 4)
-  let bit1 = floor($code / 2) - 2 * bit2
-  let bit0 = $code - 2 * floor($code / 2)
-  let level2 = bit2 * $v_high
-  let level1 = bit1 * $v_high
-  let level0 = bit0 * $v_high
-  alter va2 dc = $&level2
-  alter va1 dc = $&level1
-  alter va0 dc = $&level0
+  alterparam code = $code
+  reset
   ac dec 200 300 6k
   meas ac gain max vm(vout)
   let edge = gain / sqrt(2)
@@ -61,6 +49,7 @@ foreach code 1 2 3 4 5 6
   echo code $code: f0 = $&f0_hz Hz, Q = $&q, gain = $&gain
   set f0_list = ( $f0_list $&f0_hz )
   set q_list = ( $q_list $&q )
+  destroy all
 end
 
 * spread of f0 and of Q over the six codes, larger of the two

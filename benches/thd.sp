@@ -34,10 +34,6 @@ xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-* mid-supply from the operating point, for the tone set below
-op
-let middle = v(vdd) / 2
-set v_mid = "$&middle"
 ac dec 200 300 6k
 meas ac gain max vm(vout)
 let edge = gain / sqrt(2)
@@ -51,13 +47,12 @@ set t_stop = "$&t_stop"
 destroy all
 
 * one transient a level, the last four periods go to scripts/thd.tcl
-* The tone is changed with alter, never with reset: a reset reloads the
-* circuit, and the co-simulated meter cannot be started a second time.
 echo "# level_mvrms frequency_hz file" > thd_levels.txt
 foreach level 10 20 25 30 40 50 60 80
   let amplitude = $level * sqrt(2) * 1m
-  set v_amp = "$&amplitude"
-  alter @vin[sin] = [ $v_mid $v_amp $frequency ]
+  alterparam amplitude = $&amplitude
+  alterparam frequency = $frequency
+  reset
   save v(vout)
   tran 2u $t_stop 0 2u
   set wr_singlescale

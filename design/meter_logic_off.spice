@@ -1,8 +1,8 @@
 * f0_meter with its rail off, for benches that stay in bandpass mode
 *
-* With test low, meter_power holds the meter's rail near vss and gates every
-* output, so the logic does nothing in these runs. Each output follows the
-* dead rail through the output stage's leakage.
+* With test low, meter_power's header is off and every input and output of
+* the meter is gated, so the logic takes no part in these runs. Each output
+* is tied to the unpowered rail.
 
 .subckt meter_logic clk rst_n cmp sdo sdo_valid hold vddm vss
 

@@ -63,17 +63,18 @@ Channel operating point with unbiased test blocks
    mirror and vstep of step_ref then floated, and the cross-coupled load of
    hyst_comp had no current, so it had no unique DC point. gmin and source
    stepping failed at tt and ss_cold, and the transient operating point
-   ngspice fell back to was wrong (vcn 0.08 V in place of 0.21 V, Gm2 and Gm3
-   tails 7 times too large). Minimum-size switches on the inverted enable now
+   ngspice fell back to was wrong (vcn 0.08 V in place of 0.21 V at tt, Gm2
+   and Gm3 tails at 118 nA in place of 15 nA at ss_cold). Minimum-size switches on the inverted enable now
    park step_ref's tail and vstep at vss and hyst_comp's tail, left and right
    at vdd. The operating point converges by dynamic gmin stepping at tt,
    ss_cold and ff_hot (schematic, benches/ac.sp in plain ngspice at each corner).
 
 Q centred at 4.0
    With IQ at 9 units and Iτ at 32, the IQ ratio alone gives Q = 3.56, but
-   the ac bench measured Q = 3.80 and a midband gain of 1.08 at A = 1. The
-   OTAs' internal poles add phase in the gyrator loop, which takes about 0.7
-   units off the effective Gm4. IQ is now 8.5 units (eight units and one half
+   the ac bench measured Q = 3.80 and a midband gain of 1.08 at A = 1, as if
+   Gm4 were about 0.7 units smaller. The four tails carry their nominal
+   currents and the OTA's common-mode gain is 1e-4 of its Gm, so we take it
+   for excess phase from the OTAs' internal poles in the gyrator loop. IQ is now 8.5 units (eight units and one half
    unit made of two units in series) and the Gm1 legs 8, 16 and 32 units:
    Q = 4.02 and midband gain 1.03 at tt (schematic, benches/ac.sp in plain ngspice).
 
@@ -82,12 +83,15 @@ f0 rises 40 % at ff_hot
    in Gm1 and Gm4 and sit at VGS = VDS ≈ 50 mV, 2 UT, out of saturation. Their
    conductance rises with temperature and fast process, so Gm per unit of
    PTAT current rises 24 % from 27 to 70 °C and 14 % from tt to ff, and f0
-   reaches 1.96 kHz at ff_hot against 1.75 kHz. Three attempts, each with benches/ac.sp
-   in plain ngspice at tt, ss_cold and ff_hot: thick-oxide diodes at W/L = 4 hold
-   Gm within ±2.5 % over process and temperature alone but take 0.35 V of
-   headroom, and f0 collapses to 224 Hz at ss_cold; at W/L = 20 and 40 (L =
-   0.5 µm) f0 at ss_cold is 176 Hz and 241 Hz. The diodes stay thin-oxide and
-   the f0 row at ff_hot is open.
+   reaches 1.96 kHz at ff_hot against 1.75 kHz. The Gm figures come from one
+   wlr_ota on the bank's 4.5 nA leg in a throwaway ngspice deck that is not in
+   the repository. Three attempts, each with benches/ac.sp in plain ngspice
+   at tt, ss_cold and ff_hot: thick-oxide diodes at W/L = 4 give f0 of
+   1197 Hz at tt and 1386 Hz at ff_hot but 224 Hz at ss_cold; at W/L = 20
+   and 40 (L = 0.5 µm) f0 at ss_cold is 176 Hz and 241 Hz. In the throwaway
+   deck the thick-oxide diodes at W/L = 4 held Gm within ±2.5 % over process
+   and temperature but lowered the tail from 0.51 V to 0.15 V at tt. The
+   diodes stay thin-oxide and the f0 row at ff_hot is open.
 
 Gain steps short at ff_hot
    The same unsaturated diodes make Gm per unit of tail current fall as the
@@ -130,3 +134,14 @@ Hold release taken for an edge
    against a code of 105, while vout's period gave 105.5. Crossings now count
    only once vout has swung 1 mV past vcm, and the reference is the mean of
    every two-period window between hold and the word.
+
+Bandpass f0 read from the ring-down
+   The testmode bench can run only one analysis, so its bandpass f0 comes
+   from the ring-down after a 20 mV step before test entry, not from the ac
+   analysis that the f0 row uses. The ring-down reads lower: 1401.6 Hz
+   against 1406.9 Hz at tt, 1220.9 Hz against 1225.2 Hz at ss_cold and
+   1947.6 Hz against 1961.8 Hz at ff_hot (plain ngspice runs of the testmode
+   bench, and signoff sim of the ac bench). Against the ac f0 the code_vs_f0
+   figures would be −1.28 %, −1.66 % and −2.91 % in place of −0.91 %, −1.32 %
+   and −2.20 %, so the row is met either way, with 0.09 points left at
+   ff_hot. The cause of the difference is not found yet.

@@ -35,33 +35,31 @@ proc testcode::first_code {times clock sdo valid threshold {bits 10}} {
 # a fraction of a millivolt about vcm, is never taken for an edge.
 # Returns {rising falling}.
 proc testcode::swing_crossings {times difference band from to} {
+    set ups [waveform::crossings $times $difference 0.0 rise $from]
+    set downs [waveform::crossings $times $difference 0.0 fall $from]
     set rising {}
     set falling {}
     set state unknown
-    set last_up {}
-    set last_down {}
-    set last_time {}
-    set last_value {}
     foreach time $times value $difference {
         if {$time < $from || $time > $to} continue
-        if {$last_time ne ""} {
-            if {$last_value < 0 && $value >= 0} {
-                set last_up [expr {$last_time + ($time - $last_time) * $last_value / ($last_value - $value)}]
-            } elseif {$last_value >= 0 && $value < 0} {
-                set last_down [expr {$last_time + ($time - $last_time) * $last_value / ($last_value - $value)}]
-            }
-        }
         if {$value > $band && $state ne "high"} {
-            if {$state eq "low" && $last_up ne ""} {lappend rising $last_up}
+            if {$state eq "low"} {lappend rising [testcode::last_before $ups $time]}
             set state high
         } elseif {$value < -$band && $state ne "low"} {
-            if {$state eq "high" && $last_down ne ""} {lappend falling $last_down}
+            if {$state eq "high"} {lappend falling [testcode::last_before $downs $time]}
             set state low
         }
-        set last_time $time
-        set last_value $value
     }
     return [list $rising $falling]
+}
+
+proc testcode::last_before {crossings time} {
+    set found {}
+    foreach crossing $crossings {
+        if {$crossing > $time} break
+        set found $crossing
+    }
+    return $found
 }
 
 # Two-period time of vout about vcm between hold falling and the word: the

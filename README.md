@@ -59,6 +59,10 @@ leave saturation hot (doc/design_notes.rst).
 | Code against vout's two-period time | ±2 counts | −1.1 counts | testmode |
 | f0 from the code against the bandpass f0 | ±3 % | −0.91 % | testmode |
 
+The testmode bench takes its bandpass f0 from a ring-down before test entry,
+which reads 0.4 % below the ac bench's f0 at tt and 0.7 % below at ff_hot
+(doc/design_notes.rst).
+
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
 
