@@ -1,4 +1,4 @@
-Shrellow OTA common-mode headroom on the A = 6 leg
+Shrellow OTA common-mode headroom on the A = 6 legs
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -13,19 +13,19 @@ va0 a0 0 0
 vtest test 0 0
 
 * bank
-xbank iref a0 a1 a2 test t1 t2 t3 t4 icmp istep irst vcn vcp vdd 0 bias_bank
+xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd 0 bias_bank
 
-* swept common mode; every OTA sits at it with its output held there
+* Gm1 at A = 6 on the swept common mode, its output held there
 vcm vcm 0 {vdd/2}
-vprobe t1 tail1 0
-xgm1 vcm vcm out1 tail1 vcn vcp vdd 0 wlr_ota
-xgm2 vcm vcm out2 t2 vcn vcp vdd 0 wlr_ota
-xgm3 vcm vcm out3 t3 vcn vcp vdd 0 wlr_ota
-xgm4 vcm vcm out4 t4 vcn vcp vdd 0 wlr_ota
-vout1 out1 vcm 0
-vout2 out2 vcm 0
-vout3 out3 vcm 0
-vout4 out4 vcm 0
+vprobe t1c tail4 0
+xslice2a vcm vcm armp armn t1b vdd 0 wlr_slice
+xslice2b vcm vcm armp armn t1b vdd 0 wlr_slice
+xslice4a vcm vcm armp armn tail4 vdd 0 wlr_slice
+xslice4b vcm vcm armp armn tail4 vdd 0 wlr_slice
+xslice4c vcm vcm armp armn tail4 vdd 0 wlr_slice
+xslice4d vcm vcm armp armn tail4 vdd 0 wlr_slice
+xload armp armn out vcn vcp vdd 0 wlr_load
+vout out vcm 0
 
 .control
 dc vcm 0 $&middle 1m

@@ -4,11 +4,8 @@
 
 .subckt shrellow vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd vss
 
-* bias
-xbank iref a0 a1 a2 test t1 t2 t3 t4 icmp istep irst vcn vcp vdd vss bias_bank
-
-* filter
-xcore vin vstep vcm vout v1 test hold t1 t2 t3 t4 vcn vcp vdd vss biquad
+* filter and bias
+xfilter vin vstep vcm iref a0 a1 a2 test hold vout v1 icmp istep irst vdd vss biquad
 
 * test mode
 xstep vcm vstep test istep vdd vss step_ref
