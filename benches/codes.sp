@@ -1,4 +1,4 @@
-Shrellow f0 and Q over gain codes 1 to 6
+Shrellow f0, Q and gain over gain codes 1 to 6
 
 .include ../design/shrellow.spice
 .include ../design/meter_logic_off.spice
@@ -36,6 +36,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 .control
 set f0_list = ( )
 set q_list = ( )
+set error_list = ( )
 foreach code 1 2 3 4 5 6
   alterparam code = $code
   reset
@@ -49,6 +50,8 @@ foreach code 1 2 3 4 5 6
   echo code $code: f0 = $&f0_hz Hz, Q = $&q, gain = $&gain
   set f0_list = ( $f0_list $&f0_hz )
   set q_list = ( $q_list $&q )
+  let error = 100 * abs(gain / $code - 1)
+  set error_list = ( $error_list $&error )
   destroy all
 end
 
@@ -65,8 +68,15 @@ foreach value $q_list
   let q_values[index] = $value
   let index = index + 1
 end
+let errors = vector(6)
+let index = 0
+foreach value $error_list
+  let errors[index] = $value
+  let index = index + 1
+end
+let gain_err_pct = vecmax(errors)
 let f0_shift = 100 * (vecmax(f0_values) - vecmin(f0_values)) / vecmin(f0_values)
 let q_shift = 100 * (vecmax(q_values) - vecmin(q_values)) / vecmin(q_values)
 let shift_pct = (f0_shift gt q_shift) * f0_shift + (f0_shift le q_shift) * q_shift
-print f0_shift q_shift shift_pct
+print f0_shift q_shift shift_pct gain_err_pct
 .endc

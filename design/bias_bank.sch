@@ -48,7 +48,7 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=legq}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {IQ of 8.125 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
+T {IQ of 8.375 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1040 0 0 {name=Mqq[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l601 sig_type=std_logic lab=legq,qq1,qq2,qq3,qq4,qq5,qq6,qq7}
 C {lab_pin.sym} 1060 1040 0 0 {name=l602 sig_type=std_logic lab=iref}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1640 -30 0 1 {name=l29 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 1600 0 0 0 {name=l30 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {Gm1 unit, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
+T {Gm1 unit of 7.375, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 260 0 0 {name=Mg1q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 230 0 1 {name=l33 sig_type=std_logic lab=leg1,quarter1,quarter2,quarter3}
 C {lab_pin.sym} 1600 260 0 0 {name=l34 sig_type=std_logic lab=iref}
@@ -122,6 +122,30 @@ C {lab_pin.sym} 1600 1820 0 0 {name=l58 sig_type=std_logic lab=en4}
 C {lab_pin.sym} 1640 1850 0 1 {name=l59 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 1640 1820 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 1875 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1300 0 0 {name=Mqf[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1270 0 1 {name=l701 sig_type=std_logic lab=legq,qf1,qf2,qf3}
+C {lab_pin.sym} 1060 1300 0 0 {name=l702 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1100 1330 0 1 {name=l703 sig_type=std_logic lab=qf1,qf2,qf3,vss}
+C {lab_pin.sym} 1100 1300 0 1 {name=l704 sig_type=std_logic lab=vss}
+T {four in series, a quarter unit} 1040 1355 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2080 0 0 {name=Mg1e[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2050 0 1 {name=l705 sig_type=std_logic lab=leg1,eighth1,eighth2,eighth3,eighth4,eighth5,eighth6,eighth7}
+C {lab_pin.sym} 1600 2080 0 0 {name=l706 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2110 0 1 {name=l707 sig_type=std_logic lab=eighth1,eighth2,eighth3,eighth4,eighth5,eighth6,eighth7,vss}
+C {lab_pin.sym} 1640 2080 0 1 {name=l708 sig_type=std_logic lab=vss}
+T {eight in series, an eighth unit} 1580 2135 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2340 0 0 {name=Mg2q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2310 0 1 {name=l709 sig_type=std_logic lab=leg2,quarter4,quarter5,quarter6}
+C {lab_pin.sym} 1600 2340 0 0 {name=l710 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2370 0 1 {name=l711 sig_type=std_logic lab=quarter4,quarter5,quarter6,vss}
+C {lab_pin.sym} 1640 2340 0 1 {name=l712 sig_type=std_logic lab=vss}
+T {four in series, a quarter unit} 1580 2395 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2600 0 0 {name=Mg4h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2570 0 1 {name=l713 sig_type=std_logic lab=leg4,half4}
+C {lab_pin.sym} 1600 2600 0 0 {name=l714 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2630 0 1 {name=l715 sig_type=std_logic lab=half4,vss}
+C {lab_pin.sym} 1640 2600 0 1 {name=l716 sig_type=std_logic lab=vss}
+T {two in series, a half unit} 1580 2655 0 0 0.20 0.20 {}
 T {test legs} 2100 -160 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=Mcmp[31:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l61 sig_type=std_logic lab=legcmp}

@@ -87,13 +87,13 @@ C {lab_pin.sym} 1100 810 0 1 {name=l47 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1100 780 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {cascode, same VDS on M8b as M8a} 1040 835 0 0 0.20 0.20 {}
 T {nmos mirror} 1560 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 0 0 0 {name=M10a l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 0 0 0 {name=M10a l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 1 {name=l49 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1600 0 0 0 {name=l50 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1640 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {thin oxide, 1/20 keeps the diode saturated hot} 1580 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 260 0 0 {name=M10b l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide, a thin-oxide copy compresses the gain 3 % at code 6} 1580 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 260 0 0 {name=M10b l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 230 0 1 {name=l53 sig_type=std_logic lab=sinkx}
 C {lab_pin.sym} 1600 260 0 0 {name=l54 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1640 290 0 1 {name=l55 sig_type=std_logic lab=vss}
