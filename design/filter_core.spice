@@ -29,9 +29,11 @@ xgm3_sc vcm v1 arm3p arm3n t3 vdd vss wlr_slice
 xgm3_sd vcm v1 arm3p arm3n t3 vdd vss wlr_slice
 xgm3_load arm3p arm3n vout vcn vcp vdd vss wlr_load
 
-* Gm4, the loss
+* Gm4, the loss; two loads in parallel halve its mirror mismatch, whose
+* slower poles only move f0 a little
 xgm4_s g4p g4n arm4p arm4n t4 vdd vss wlr_slice
-xgm4_load arm4p arm4n vout vcn vcp vdd vss wlr_load
+xgm4_load_a arm4p arm4n vout vcn vcp vdd vss wlr_load
+xgm4_load_b arm4p arm4n vout vcn vcp vdd vss wlr_load
 
 * integrating capacitors
 xcap vout v1 vss cap_pair

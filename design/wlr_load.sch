@@ -37,86 +37,50 @@ C {lab_pin.sym} 20 810 0 1 {name=l15 sig_type=std_logic lab=uppern}
 C {lab_pin.sym} 20 780 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {copy of M6b} -40 835 0 0 0.20 0.20 {}
 T {pmos tops} 480 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 0 0 0 {name=M7a l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 0 0 0 {name=M7a l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l17 sig_type=std_logic lab=midp}
 C {lab_pin.sym} 520 0 0 0 {name=l18 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 560 30 0 1 {name=l19 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 560 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {wide top, holds M6a VDS near 4 UT} 500 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 260 0 0 {name=M7b l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 230 0 1 {name=l21 sig_type=std_logic lab=midp}
-C {lab_pin.sym} 520 260 0 0 {name=l22 sig_type=std_logic lab=armp}
-C {lab_pin.sym} 560 290 0 1 {name=l23 sig_type=std_logic lab=armp}
-C {lab_pin.sym} 560 260 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {wide top, holds M6a VDS near 4 UT} 500 315 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 520 0 0 {name=M7c l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top, sets M6a VDS; its gate loads the mirror pole} 500 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 520 0 0 {name=M7c l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 490 0 1 {name=l25 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 520 520 0 0 {name=l26 sig_type=std_logic lab=armn}
 C {lab_pin.sym} 560 550 0 1 {name=l27 sig_type=std_logic lab=armn}
 C {lab_pin.sym} 560 520 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {wide top, holds M6b VDS near 4 UT} 500 575 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 780 0 0 {name=M7d l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 750 0 1 {name=l29 sig_type=std_logic lab=midn}
-C {lab_pin.sym} 520 780 0 0 {name=l30 sig_type=std_logic lab=armn}
-C {lab_pin.sym} 560 810 0 1 {name=l31 sig_type=std_logic lab=armn}
-C {lab_pin.sym} 560 780 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {wide top, holds M6b VDS near 4 UT} 500 835 0 0 0.20 0.20 {}
+T {top, sets M6b VDS; its gate loads the mirror pole} 500 575 0 0 0.20 0.20 {}
 T {pmos cascodes} 1020 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M9a l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M9a l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l33 sig_type=std_logic lab=upperp}
 C {lab_pin.sym} 1060 0 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1100 30 0 1 {name=l35 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1100 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {output cascode, low density} 1040 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=M9b l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 1 {name=l37 sig_type=std_logic lab=upperp}
-C {lab_pin.sym} 1060 260 0 0 {name=l38 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1100 290 0 1 {name=l39 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1100 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {output cascode, low density} 1040 315 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=M9c l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output cascode, small so that upperp stays fast} 1040 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=M9c l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 1 {name=l41 sig_type=std_logic lab=uppern}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {cascode, same VDS on M8b as M8a} 1040 575 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 780 0 0 {name=M9d l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 750 0 1 {name=l45 sig_type=std_logic lab=uppern}
-C {lab_pin.sym} 1060 780 0 0 {name=l46 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1100 810 0 1 {name=l47 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 1100 780 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {cascode, same VDS on M8b as M8a} 1040 835 0 0 0.20 0.20 {}
 T {nmos mirror} 1560 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 0 0 0 {name=M10a l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 0 0 0 {name=M10a l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 1 {name=l49 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1600 0 0 0 {name=l50 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1640 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {thick oxide, a thin-oxide copy compresses the gain 3 % at code 6} 1580 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 260 0 0 {name=M10b l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {thick oxide, a thin-oxide copy compresses the gain 3 % at code 6; 2/10 for the mirror pole} 1580 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 260 0 0 {name=M10b l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 230 0 1 {name=l53 sig_type=std_logic lab=sinkx}
 C {lab_pin.sym} 1600 260 0 0 {name=l54 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1640 290 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 260 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {copy of M10a} 1580 315 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 520 0 0 {name=M11a l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 520 0 0 {name=M11a l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 490 0 1 {name=l57 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1600 520 0 0 {name=l58 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1640 550 0 1 {name=l59 sig_type=std_logic lab=sinkx}
 C {lab_pin.sym} 1640 520 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {output cascode, long for gds} 1580 575 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 780 0 0 {name=M11b l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 750 0 1 {name=l61 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1600 780 0 0 {name=l62 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1640 810 0 1 {name=l63 sig_type=std_logic lab=sinkx}
-C {lab_pin.sym} 1640 780 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {output cascode, long for gds} 1580 835 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1040 0 0 {name=M11c l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 1010 0 1 {name=l65 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1600 1040 0 0 {name=l66 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1640 1070 0 1 {name=l67 sig_type=std_logic lab=sinkx}
-C {lab_pin.sym} 1640 1040 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {output cascode, long for gds} 1580 1095 0 0 0.20 0.20 {}
+T {output cascode, small so that sinkx stays fast} 1580 575 0 0 0.20 0.20 {}
 T {wire loads} 2100 -160 0 0 0.40 0.40 {}
 C {capa.sym} 2160 0 0 0 {name=Cw1 value=2f m=1}
 C {lab_pin.sym} 2160 -30 0 1 {name=l69 sig_type=std_logic lab=armp}
