@@ -1,8 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := cap_pair
 
-.PHONY: all netlists rtl typical test clean
+.PHONY: all netlists rtl layout typical test clean
 
 all: netlists rtl
 
@@ -19,6 +21,14 @@ rtl: build/rtl/f0_meter.vvp
 build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/f0_meter_cosim.sv rtl/f0_meter.sv
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@grep "^$*:" build/layout/$*.log
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 typical: all
 	signoff sim signoff/shrellow.toml channel --corner tt
