@@ -8,17 +8,18 @@ proc rect {layer x0 y0 x1 y1} {
 # Metal grown around each cut layer, below and above, so that the cuts that
 # Magic writes keep the kit's enclosures (TopVia1 needs 0.42 of TopMetal1)
 array set via_metals {
-    via1 {m1 0.06 m2 0.06}
-    via2 {m2 0.06 m3 0.06}
-    via3 {m3 0.06 m4 0.06}
-    via4 {m4 0.06 m5 0.06}
+    via1 {m1 0 m2 0}
+    via2 {m2 0 m3 0}
+    via3 {m3 0 m4 0}
+    via4 {m4 0 m5 0}
     via5 {m5 0.12 m6 0.45}
     via6 {m6 0.45 m7 0.45}
 }
 
-proc via {type x0 y0 x1 y1} {
+proc via {type x0 y0 x1 y1 {extra 0}} {
     global via_metals
     foreach {metal grow} $via_metals($type) {
+        set grow [expr {$grow + $extra}]
         rect $metal [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
     }
     rect $type $x0 $y0 $x1 $y1
@@ -30,7 +31,7 @@ proc stack {from to x0 y0 x1 y1} {
     set first [lsearch $levels $from]
     set last [lsearch $levels $to]
     for {set at [expr {$first + 1}]} {$at < $last} {incr at 2} {
-        via [lindex $levels $at] $x0 $y0 $x1 $y1
+        via [lindex $levels $at] $x0 $y0 $x1 $y1 0.05
     }
 }
 
@@ -56,6 +57,100 @@ proc place {cell name x y {orient 0}} {
     select clear
 }
 
+# A MOSFET centred at cx cy; its terminals are kept in mos_at for the procs
+# below. The generator puts source and drain on Metal2 strips 0.2 wide at
+# the left and right, and the gate on Metal2 straps across the top and bottom.
+proc mos {name type w l cx cy} {
+    global mos_at
+    set cell [device $type w $w l $l]
+    set width [expr {$l + ([string match *pmos $type] ? 1.3 : 0.68)}]
+    set height [expr {$w + 0.74}]
+    place $cell $name [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}]
+    set mos_at($name) [list $cx $cy $w $l]
+}
+
+proc strip {name side} {
+    global mos_at
+    lassign $mos_at($name) cx cy w l
+    set offset [expr {$l / 2.0 + 0.19}]
+    return [expr {$side eq "left" ? $cx - $offset : $cx + $offset}]
+}
+
+proc strap {name side} {
+    global mos_at
+    lassign $mos_at($name) cx cy w l
+    set offset [expr {$w / 2.0 + 0.22}]
+    return [expr {$side eq "top" ? $cy + $offset : $cy - $offset}]
+}
+
+proc centre {name} {
+    global mos_at
+    return [lrange $mos_at($name) 0 1]
+}
+
+# Source or drain strip to a Metal3 track at height y
+proc drop {name side y} {
+    global mos_at
+    set x [strip $name $side]
+    via via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+
+    # A strip this short is under the Metal2 minimum area, so it gets a pad outward
+    lassign $mos_at($name) cx cy w l
+    if {$w < 1.5} {
+        set outer [expr {$side eq "left" ? $x - 0.4 : $x + 0.4}]
+        set half [expr {max($w / 2.0 - 0.03, 0.2)}]
+        rect m2 [expr {min($x, $outer)}] [expr {$y - $half}] [expr {max($x, $outer)}] [expr {$y + $half}]
+    }
+}
+
+# Gate strap to a Metal3 track along it
+proc gate {name side} {
+    lassign [centre $name] x
+    set y [strap $name $side]
+    via via2 [expr {$x - 0.15}] [expr {$y - 0.125}] [expr {$x + 0.15}] [expr {$y + 0.125}]
+    return $y
+}
+
+# Diode connection: the gate strap joined to one strip on Metal2
+proc diode {name side strap_side} {
+    global mos_at
+    lassign $mos_at($name) cx cy w l
+    set x [strip $name $side]
+    set y [strap $name $strap_side]
+    set strip_end [expr {$strap_side eq "top" ? $cy + $w / 2.0 - 0.25 : $cy - $w / 2.0 + 0.25}]
+    set inner [expr {$side eq "left" ? $x + 0.5 : $x - 0.5}]
+    set outer [expr {$side eq "left" ? $x - 0.1 : $x + 0.1}]
+    rect m2 [expr {min($inner, $outer)}] [expr {min($strip_end, $y - 0.145)}] \
+        [expr {max($inner, $outer)}] [expr {max($strip_end, $y + 0.145)}]
+}
+
+# Wires 0.3 wide through every point given, 0.2 past the last ones
+proc hwire {layer y args} {
+    set x0 [expr {[tcl::mathfunc::min {*}$args] - 0.2}]
+    set x1 [expr {[tcl::mathfunc::max {*}$args] + 0.2}]
+    rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+proc vwire {layer x args} {
+    set y0 [expr {[tcl::mathfunc::min {*}$args] - 0.2}]
+    set y1 [expr {[tcl::mathfunc::max {*}$args] + 0.2}]
+    rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+proc via3 {x y} {
+    via via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Substrate tie strip, vss on Metal1, with a stack up to Metal4 at each x given
+proc ptap_strip {x0 x1 y lanes} {
+    rect ptap $x0 [expr {$y - 0.22}] $x1 [expr {$y + 0.22}]
+    rect ptapc [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
+    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    foreach x $lanes {
+        stack m1 m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
 proc extent {name} {
     select cell $name
     set values [box values]
@@ -70,6 +165,9 @@ proc finish {cell} {
     drc catchup
     set errors [drc list count total]
     puts "$cell: [lrange [box values] 0 end] um, Magic DRC errors $errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes]: $why; first at [lindex $boxes 0]"
+    }
     file mkdir $folder
     gds write $folder/$cell.gds
 }

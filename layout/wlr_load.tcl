@@ -1,0 +1,211 @@
+# wlr_load: mirrors, cascodes and output sink of the wide-linear-range OTA
+
+source [file join [file dirname [info script]] common.tcl]
+start wlr_load
+
+# Sizes in um, as in the schematic (each device)
+set sizes {
+    mirror     {type sg13_lv_pmos w 2  l 8}
+    diode      {type sg13_lv_pmos w 10 l 1}
+    cascode_p  {type sg13_lv_pmos w 10 l 2}
+    sink       {type sg13_lv_nmos w 1  l 20}
+    cascode_n  {type sg13_lv_nmos w 10 l 4}
+}
+dict for {device size} $sizes {
+    dict with size {
+        set ${device}_type $type
+        set ${device}_w $w
+        set ${device}_l $l
+    }
+}
+
+proc body_width {kind} {
+    upvar #0 ${kind}_type type ${kind}_l l
+    return [expr {$l + ([string match *pmos $type] ? 1.3 : 0.68)}]
+}
+proc body_height {kind} {
+    upvar #0 ${kind}_w w
+    return [expr {$w + 0.74}]
+}
+
+# A row of devices of one kind, bottom edge at y, centred on x
+proc row {kind names x y gap} {
+    upvar #0 ${kind}_type type ${kind}_w w ${kind}_l l
+    set width [body_width $kind]
+    set count [llength $names]
+    set left [expr {$x - ($count * $width + ($count - 1) * $gap) / 2.0 + $width / 2.0}]
+    foreach name $names {
+        mos $name $type $w $l $left [expr {$y + ($w + 0.74) / 2.0}]
+        set left [expr {$left + $width + $gap}]
+    }
+}
+
+set gap 2.07
+set sink_pair [expr {2 * [body_width sink] + 0.9}]
+set mirror_row [expr {4 * [body_width mirror] + 3 * 1.5}]
+set half [expr {max($sink_pair, $mirror_row) / 2.0}]
+set centre [expr {$half + 1.6}]
+set width [expr {$centre + $half + 1.6}]
+
+# Rows from the bottom: tap, M10 pair, M11, tap, n-well with M7 and M9, M6 and M8, tap
+set tap_bottom 0.6
+set sink_y 1.3
+set sink_top [expr {$sink_y + [body_height sink]}]
+set cascode_n_y [expr {$sink_top + 0.7}]
+set cascode_n_top [expr {$cascode_n_y + [body_height cascode_n]}]
+set tap_middle [expr {$cascode_n_top + 0.9}]
+set well_bottom [expr {$tap_middle + 1.0}]
+set upper_y [expr {$well_bottom + 0.6}]
+set upper_top [expr {$upper_y + max([body_height diode], [body_height cascode_p])}]
+set mirror_y [expr {$upper_top + 0.9}]
+set mirror_top [expr {$mirror_y + [body_height mirror]}]
+set tap_top [expr {$mirror_top + 0.9}]
+set well_top [expr {$tap_top + 0.7}]
+set height [expr {$well_top + 0.2}]
+
+# Devices, matched pairs side by side and the two arms in ABBA order
+row sink {M10a M10b} $centre $sink_y 0.9
+row cascode_n {M11a M11b M11c} $centre $cascode_n_y $gap
+set diode_group [expr {4 * [body_width diode] + 3 * $gap}]
+set cascode_group [expr {4 * [body_width cascode_p] + 3 * $gap}]
+set upper_left [expr {$centre - ($diode_group + $cascode_group + 2.6) / 2.0}]
+row diode {M7a M7c M7d M7b} [expr {$upper_left + $diode_group / 2.0}] $upper_y $gap
+row cascode_p {M9a M9c M9d M9b} [expr {$upper_left + $diode_group + 2.6 + $cascode_group / 2.0}] $upper_y $gap
+row mirror {M6a M8a M8b M6b} $centre $mirror_y 1.5
+
+rect nwell 0 $well_bottom $width $well_top
+
+# Lanes on Metal4, the arms mirrored about the centre
+foreach {net offset} {midp -19 upperp -17 armp -15 vdd -13 out -6 vcp -4 vss 0
+                      vcn 4 lower 6 armn 15 uppern 17 midn 19} {
+    set lane_$net [expr {$centre + $offset}]
+}
+set lane_sinkx [expr {[strip M10b right] + 0.8}]
+
+# Mirror row: vdd, then mid and upper nodes out to their lanes
+set level0 [expr {$mirror_y + 0.75}]
+set level1 [expr {$mirror_y + 1.3}]
+set level2 [expr {$mirror_y + 1.85}]
+hwire m3 $level0 [strip M6a right] [strip M6b left] $lane_vdd
+foreach {name side} {M6a right M8a left M8b right M6b left} {
+    drop $name $side $level0
+}
+via3 $lane_vdd $level0
+
+foreach {name side net level} {M6a left midp level1 M6b right midn level1
+                               M8a right upperp level2 M8b left uppern level2} {
+    set y [set $level]
+    set x [set lane_$net]
+    hwire m3 $y [strip $name $side] $x
+    drop $name $side $y
+    via3 $x $y
+}
+
+foreach name {M6a M8a M8b M6b} {
+    set y_mirror_gate [gate $name bottom]
+}
+hwire m3 $y_mirror_gate [lindex [centre M6a] 0] $lane_armp
+hwire m3 $y_mirror_gate [lindex [centre M8a] 0] $lane_armp
+via3 $lane_armp $y_mirror_gate
+hwire m3 $y_mirror_gate [lindex [centre M8b] 0] $lane_armn
+hwire m3 $y_mirror_gate [lindex [centre M6b] 0] $lane_armn
+via3 $lane_armn $y_mirror_gate
+
+# Upper row: one Metal3 track for each net
+set tracks {
+    armp   1.1 {M7a left M7b right}
+    midp   1.8 {M7a right M7b left}
+    armn   2.5 {M7c left M7d right}
+    midn   3.2 {M7c right M7d left}
+    out    3.9 {M9a left M9b right}
+    upperp 4.6 {M9a right M9b left}
+    lower  5.3 {M9c left M9d right}
+    uppern 6.0 {M9c right M9d left}
+}
+foreach {net offset ends} $tracks {
+    set y [expr {$upper_y + $offset}]
+    set xs [list [set lane_$net]]
+    foreach {name side} $ends {
+        drop $name $side $y
+        lappend xs [strip $name $side]
+    }
+    hwire m3 $y {*}$xs
+    via3 [set lane_$net] $y
+}
+
+foreach {name side} {M7a left M7c left M7d right M7b right} {
+    diode $name $side bottom
+}
+foreach name {M9a M9c M9d M9b} {
+    set y_vcp [gate $name bottom]
+}
+hwire m3 $y_vcp $lane_vcp [lindex [centre M9a] 0] [lindex [centre M9b] 0]
+via3 $lane_vcp $y_vcp
+
+# Output cascodes: out and sinkx tracks, vcn on the bottom straps
+set y [expr {$cascode_n_y + 1.1}]
+hwire m3 $y [strip M11a left] [strip M11c left] $lane_out
+foreach name {M11a M11c} {
+    drop $name left $y
+}
+drop M11b right $y
+via3 $lane_out $y
+
+set y [expr {$cascode_n_y + 1.8}]
+hwire m3 $y [strip M11a right] [strip M11c right] $lane_sinkx
+foreach name {M11a M11c} {
+    drop $name right $y
+}
+drop M11b left $y
+via3 $lane_sinkx $y
+set y_sinkx_upper $y
+
+foreach name {M11a M11b M11c} {
+    set y_vcn [gate $name bottom]
+}
+hwire m3 $y_vcn [lindex [centre M11a] 0] [lindex [centre M11c] 0] $lane_vcn
+via3 $lane_vcn $y_vcn
+
+# Sink mirror: M10a diode on the left, sources meet in the middle
+diode M10a left top
+set sink_centre [lindex [centre M10a] 1]
+foreach name {M10a M10b} {
+    set y_lower [gate $name top]
+}
+hwire m3 $y_lower [lindex [centre M10a] 0] [lindex [centre M10b] 0] $lane_lower
+via3 $lane_lower $y_lower
+
+hwire m3 $sink_centre [strip M10a right] [strip M10b left] $lane_vss
+drop M10a right $sink_centre
+drop M10b left $sink_centre
+via3 $lane_vss $sink_centre
+
+hwire m3 $sink_centre [strip M10b right] $lane_sinkx
+drop M10b right $sink_centre
+via3 $lane_sinkx $sink_centre
+
+# Internal lanes
+set y_upper_top [expr {$upper_y + 6.0}]
+foreach net {midp midn upperp uppern} {
+    vwire m4 [set lane_$net] [expr {$upper_y + 1.8}] $level2
+}
+vwire m4 $lane_lower $y_lower [expr {$upper_y + 5.3}]
+vwire m4 $lane_sinkx $sink_centre $y_sinkx_upper
+
+# Ties: vss on the substrate, vdd on the n-well
+foreach y [list $tap_bottom $tap_middle] {
+    ptap_strip 0 $width $y $lane_vss
+}
+rect ntap 0.6 [expr {$tap_top - 0.22}] [expr {$width - 0.6}] [expr {$tap_top + 0.22}]
+rect ntapc 0.7 [expr {$tap_top - 0.15}] [expr {$width - 0.7}] [expr {$tap_top + 0.15}]
+rect m1 0.6 [expr {$tap_top - 0.2}] [expr {$width - 0.6}] [expr {$tap_top + 0.2}]
+stack m1 m4 [expr {$lane_vdd - 0.15}] [expr {$tap_top - 0.15}] [expr {$lane_vdd + 0.15}] [expr {$tap_top + 0.15}]
+
+# Ports on full-height lanes
+foreach net {armp armn out vcn vcp vdd vss} {
+    set x [set lane_$net]
+    pin $net m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+}
+
+finish wlr_load
+quit -noprompt
