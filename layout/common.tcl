@@ -61,12 +61,29 @@ proc place {cell name x y {orient 0}} {
 # below. The generator puts source and drain on Metal2 strips 0.2 wide at
 # the left and right, and the gate on Metal2 straps across the top and bottom.
 proc mos {name type w l cx cy} {
-    global mos_at
+    global mos_at mos_size
     set cell [device $type w $w l $l]
-    set width [expr {$l + ([string match *pmos $type] ? 1.3 : 0.68)}]
-    set height [expr {$w + 0.74}]
+    if {![info exists mos_size($cell)]} {
+        place $cell $name 0 0
+        lassign [extent $name] x0 y0 x1 y1
+        set mos_size($cell) [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+        select cell $name
+        delete
+    }
+    lassign $mos_size($cell) width height
     place $cell $name [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}]
     set mos_at($name) [list $cx $cy $w $l]
+}
+
+proc mos_width {type w l} {
+    global mos_size
+    set cell [device $type w $w l $l]
+    if {![info exists mos_size($cell)]} {
+        mos probe $type $w $l 0 0
+        select cell probe
+        delete
+    }
+    return [lindex $mos_size($cell) 0]
 }
 
 proc strip {name side} {

@@ -20,8 +20,8 @@ dict for {device size} $sizes {
 }
 
 proc body_width {kind} {
-    upvar #0 ${kind}_type type ${kind}_l l
-    return [expr {$l + ([string match *pmos $type] ? 1.3 : 0.68)}]
+    upvar #0 ${kind}_type type ${kind}_w w ${kind}_l l
+    return [mos_width $type $w $l]
 }
 proc body_height {kind} {
     upvar #0 ${kind}_w w

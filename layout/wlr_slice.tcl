@@ -24,12 +24,12 @@ set nmos sg13_lv_nmos
 set gap 2.07
 set middle_gap 2.6
 set half_w [expr {$input_w / 2.0}]
-set input_width [expr {$input_l + 0.68}]
-set bump_width [expr {max($bump_upper_l, $bump_lower_l) + 0.68}]
+set input_width [mos_width $nmos $half_w $input_l]
+set bump_width [expr {max([mos_width $nmos $bump_upper_w $bump_upper_l], [mos_width $nmos $bump_lower_w $bump_lower_l])}]
 set input_group [expr {4 * $input_width + 3 * $gap}]
 set bump_group [expr {4 * $bump_width + 3 * $gap}]
-set long_degenerate [expr {$degenerate_l + 0.68}]
-set long_diode [expr {$bump_diode_l + 0.68}]
+set long_degenerate [mos_width $nmos $degenerate_w $degenerate_l]
+set long_diode [mos_width $nmos $bump_diode_w $bump_diode_l]
 
 # Rows from the bottom: tap, M2b, M2a and M5, tap, the pair and bump devices, tap
 set tap_bottom 0.6
