@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := cap_pair wlr_slice wlr_load
+LAYOUTS := cap_pair wlr_slice wlr_load bias_bank
 
 .PHONY: all netlists rtl layout typical test clean
 

@@ -60,9 +60,9 @@ proc place {cell name x y {orient 0}} {
 # A MOSFET centred at cx cy; its terminals are kept in mos_at for the procs
 # below. The generator puts source and drain on Metal2 strips 0.2 wide at
 # the left and right, and the gate on Metal2 straps across the top and bottom.
-proc mos {name type w l cx cy} {
+proc mos {name type w l cx cy args} {
     global mos_at mos_size
-    set cell [device $type w $w l $l]
+    set cell [device $type w $w l $l {*}$args]
     if {![info exists mos_size($cell)]} {
         place $cell $name 0 0
         lassign [extent $name] x0 y0 x1 y1
@@ -72,14 +72,14 @@ proc mos {name type w l cx cy} {
     }
     lassign $mos_size($cell) width height
     place $cell $name [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}]
-    set mos_at($name) [list $cx $cy $w $l]
+    set mos_at($name) [list $cx $cy $w $l $height]
 }
 
-proc mos_width {type w l} {
+proc mos_width {type w l args} {
     global mos_size
-    set cell [device $type w $w l $l]
+    set cell [device $type w $w l $l {*}$args]
     if {![info exists mos_size($cell)]} {
-        mos probe $type $w $l 0 0
+        mos probe $type $w $l 0 0 {*}$args
         select cell probe
         delete
     }
