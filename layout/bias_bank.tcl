@@ -14,24 +14,19 @@ set legs {
     cmp   32 legcmp
     g1    7  leg1
     g2    14 leg2
-    g4    29 leg4
-    q     8  legq
+    g4    28 leg4
+    q     7  legq
     qt    2  legqt
     rst   8  legrst
     step  8  legstep
-    three 28 t3
-    two   28 t2
+    three 27 t3
+    two   27 t2
 }
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
-    g1e 8 leg1
-    g1q 4 leg1
-    g2h 2 leg2
-    g2q 4 leg2
-    g4h 2 leg4
-    qf  4 legq
-    qq  8 legq
+    qf 4 legq
+    qh 2 legq
 }
 
 # Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source
@@ -76,9 +71,9 @@ set periphery {
 
 set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss}
 
-set columns 6
-set rows 36
-set chain_rows 16
+set columns 4
+set rows 46
+set chain_rows 4
 set pitch 2.5
 
 # Slot assignment. Parallel legs take point-symmetric pairs of slots, handed
@@ -311,7 +306,6 @@ foreach {column nets} $column_nets {
 # Periphery row under the channel, its terminals rising to the channel on
 # Metal3 clear of the array's tracks
 set row_y [expr {$channel_bottom - 4.0}]
-set tie_y [expr {$row_y - 2.2}]
 proc clear {xs} {
     global blocked
     foreach x $xs {
@@ -328,59 +322,60 @@ proc rise {net x y} {
 }
 
 # Small devices come without the generator's vias, which break the rules at
-# minimum size; Metal1 pads take each terminal out to a stack and its riser
+# minimum size; Metal1 pads take each terminal out to a stack and its riser.
+# The n devices sit in the upper row and the p devices, in their n-well, in
+# the lower row, whose risers pass the upper row clear of its own.
 set bare {viasrc 0 viadrn 0 viagate 0}
-set x 2.0
+set row_gap 5.0
 set segments {}
-set kind_now ""
-foreach {name type w l drain gate_net source} $periphery {
-    set kind [expr {[string match *pmos $type] ? "p" : "n"}]
-    if {$kind ne $kind_now} {
-        if {$kind_now ne ""} {
-            lappend segments [list $kind_now $segment_start [expr {$x - 1.0}]]
-            set x [expr {$x + 3.0}]
+set tie_risers {}
+foreach kind {n p} row [list $row_y [expr {$row_y - $row_gap}]] {
+    set x 2.0
+    set tie_riser [expr {$x + 0.5}]
+    while {![clear $tie_riser]} {
+        set tie_riser [expr {$tie_riser + 0.1}]
+    }
+    lappend tie_risers $tie_riser
+    set x [expr {$tie_riser + 1.2}]
+    set taken [list $tie_riser]
+    foreach {name type w l drain gate_net source} $periphery {
+        if {[string match *pmos $type] != ($kind eq "p")} continue
+
+        # A gate strap over the full length of a long device comes too close
+        # to the source and drain contacts, so long devices get a short one
+        set options [expr {$l > 10 ? [concat $bare polycov 20] : $bare}]
+        set width [mos_width $type $w $l {*}$options]
+        while {1} {
+            set cx [expr {$x + $width / 2.0}]
+            set offset [expr {$l / 2.0 + 0.19}]
+            set risers [list [expr {$cx - $offset - 0.55}] $cx [expr {$cx + $offset + 0.55}]]
+            if {[clear $risers]} break
+            set x [expr {$x + 0.1}]
         }
-        set kind_now $kind
-        set segment_start $x
-        set tie_riser [expr {$x + 0.5}]
-        while {![clear $tie_riser]} {
-            set tie_riser [expr {$tie_riser + 0.1}]
+        lappend taken {*}$risers
+        mos $name $type $w $l $cx $row {*}$options
+        foreach {side net riser} [list left $drain [lindex $risers 0] right $source [lindex $risers 2]] {
+            set strip [strip $name $side]
+            set inner [expr {$side eq "left" ? $strip + 0.08 : $strip - 0.08}]
+            rect m1 [expr {min($inner, $riser - 0.15)}] [expr {$row - 0.105}] [expr {max($inner, $riser + 0.15)}] [expr {$row + 0.105}]
+            stack m1 m3 [expr {$riser - 0.15}] [expr {$row - 0.15}] [expr {$riser + 0.15}] [expr {$row + 0.15}]
+            rise $net $riser $row
         }
-        lappend tie_risers $tie_riser
-        set x [expr {$tie_riser + 1.2}]
+        set top [expr {$row + [lindex $mos_at($name) 4] / 2.0}]
+        set bottom [expr {$row - [lindex $mos_at($name) 4] / 2.0}]
+        rect m1 [expr {$cx - 0.2}] [expr {$top - 0.15}] [expr {$cx + 0.2}] [expr {$top + 0.6}]
+        rect m1 [expr {$cx - 0.2}] [expr {$bottom - 0.3}] [expr {$cx + 0.2}] [expr {$bottom + 0.15}]
+        stack m1 m3 [expr {$cx - 0.15}] [expr {$top + 0.2}] [expr {$cx + 0.15}] [expr {$top + 0.5}]
+        rise $gate_net $cx [expr {$top + 0.35}]
+        set x [expr {$x + $width + 2.0}]
     }
-    # A gate strap over the full length of a long device comes too close to
-    # the source and drain contacts, so long devices get a short one
-    set options [expr {$l > 10 ? [concat $bare polycov 20] : $bare}]
-    set width [mos_width $type $w $l {*}$options]
-    while {1} {
-        set cx [expr {$x + $width / 2.0}]
-        set offset [expr {$l / 2.0 + 0.19}]
-        set risers [list [expr {$cx - $offset - 0.55}] $cx [expr {$cx + $offset + 0.55}]]
-        if {[clear $risers]} break
-        set x [expr {$x + 0.1}]
-    }
-    mos $name $type $w $l $cx $row_y {*}$options
-    foreach {side net riser} [list left $drain [lindex $risers 0] right $source [lindex $risers 2]] {
-        set strip [strip $name $side]
-        set inner [expr {$side eq "left" ? $strip + 0.08 : $strip - 0.08}]
-        rect m1 [expr {min($inner, $riser - 0.15)}] [expr {$row_y - 0.105}] [expr {max($inner, $riser + 0.15)}] [expr {$row_y + 0.105}]
-        stack m1 m3 [expr {$riser - 0.15}] [expr {$row_y - 0.15}] [expr {$riser + 0.15}] [expr {$row_y + 0.15}]
-        rise $net $riser $row_y
-    }
-    set top [expr {$row_y + [lindex $mos_at($name) 4] / 2.0}]
-    set bottom [expr {$row_y - [lindex $mos_at($name) 4] / 2.0}]
-    rect m1 [expr {$cx - 0.2}] [expr {$top - 0.15}] [expr {$cx + 0.2}] [expr {$top + 0.6}]
-    rect m1 [expr {$cx - 0.2}] [expr {$bottom - 0.3}] [expr {$cx + 0.2}] [expr {$bottom + 0.15}]
-    stack m1 m3 [expr {$cx - 0.15}] [expr {$top + 0.2}] [expr {$cx + 0.15}] [expr {$top + 0.5}]
-    rise $gate_net $cx [expr {$top + 0.35}]
-    set x [expr {$x + $width + 2.0}]
+    lappend segments [list $kind 2.0 [expr {$x - 1.0}] [expr {$row - 2.2}]]
+    lappend blocked {*}$taken
 }
-lappend segments [list $kind_now $segment_start [expr {$x - 1.0}]]
 
 # Row ties: vss under the n segments, vdd under the p segment in its n-well
 foreach segment $segments riser $tie_risers {
-    lassign $segment kind x0 x1
+    lassign $segment kind x0 x1 tie_y
     set tie [expr {$kind eq "p" ? "ntap" : "ptap"}]
     set net [expr {$kind eq "p" ? "vdd" : "vss"}]
     rect $tie $x0 [expr {$tie_y - 0.22}] $x1 [expr {$tie_y + 0.22}]
@@ -389,10 +384,10 @@ foreach segment $segments riser $tie_risers {
     stack m1 m3 [expr {$riser - 0.15}] [expr {$tie_y - 0.15}] [expr {$riser + 0.15}] [expr {$tie_y + 0.15}]
     rise $net $riser $tie_y
     if {$kind eq "p"} {
-        rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$row_y + 1.6}]
+        rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$tie_y + 3.4}]
     }
 }
-set right [expr {max($array_right, $x)}]
+set right [expr {max($array_right, [tcl::mathfunc::max {*}[lmap segment $segments {lindex $segment 2}]] + 1.0)}]
 
 # Channel tracks, labelled where they are ports
 foreach net $channel_nets {

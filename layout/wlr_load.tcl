@@ -5,11 +5,11 @@ start wlr_load
 
 # Sizes in um, as in the schematic (each device)
 set sizes {
-    mirror     {type sg13_lv_pmos w 2  l 8}
-    diode      {type sg13_lv_pmos w 10 l 1}
-    cascode_p  {type sg13_lv_pmos w 10 l 2}
-    sink       {type sg13_lv_nmos w 1  l 20}
-    cascode_n  {type sg13_lv_nmos w 10 l 4}
+    mirror     {type sg13_lv_pmos w 2 l 8}
+    diode      {type sg13_lv_pmos w 5 l 1}
+    cascode_p  {type sg13_lv_pmos w 5 l 1}
+    sink       {type sg13_hv_nmos w 2 l 10}
+    cascode_n  {type sg13_lv_nmos w 4 l 2}
 }
 dict for {device size} $sizes {
     dict with size {
@@ -63,14 +63,14 @@ set tap_top [expr {$mirror_top + 0.9}]
 set well_top [expr {$tap_top + 0.7}]
 set height [expr {$well_top + 0.2}]
 
-# Devices, matched pairs side by side and the two arms in ABBA order
+# Devices, matched pairs side by side
 row sink {M10a M10b} $centre $sink_y 0.9
-row cascode_n {M11a M11b M11c} $centre $cascode_n_y $gap
-set diode_group [expr {4 * [body_width diode] + 3 * $gap}]
-set cascode_group [expr {4 * [body_width cascode_p] + 3 * $gap}]
+row cascode_n {M11a} $centre $cascode_n_y $gap
+set diode_group [expr {2 * [body_width diode] + $gap}]
+set cascode_group [expr {2 * [body_width cascode_p] + $gap}]
 set upper_left [expr {$centre - ($diode_group + $cascode_group + 2.6) / 2.0}]
-row diode {M7a M7c M7d M7b} [expr {$upper_left + $diode_group / 2.0}] $upper_y $gap
-row cascode_p {M9a M9c M9d M9b} [expr {$upper_left + $diode_group + 2.6 + $cascode_group / 2.0}] $upper_y $gap
+row diode {M7a M7c} [expr {$upper_left + $diode_group / 2.0}] $upper_y $gap
+row cascode_p {M9a M9c} [expr {$upper_left + $diode_group + 2.6 + $cascode_group / 2.0}] $upper_y $gap
 row mirror {M6a M8a M8b M6b} $centre $mirror_y 1.5
 
 rect nwell 0 $well_bottom $width $well_top
@@ -113,17 +113,19 @@ via3 $lane_armn $y_mirror_gate
 
 # Upper row: one Metal3 track for each net
 set tracks {
-    armp   1.1 {M7a left M7b right}
-    midp   1.8 {M7a right M7b left}
-    armn   2.5 {M7c left M7d right}
-    midn   3.2 {M7c right M7d left}
-    out    3.9 {M9a left M9b right}
-    upperp 4.6 {M9a right M9b left}
-    lower  5.3 {M9c left M9d right}
-    uppern 6.0 {M9c right M9d left}
+    armp   {M7a left}
+    midp   {M7a right}
+    armn   {M7c right}
+    midn   {M7c left}
+    out    {M9a left}
+    upperp {M9a right}
+    lower  {M9c right}
+    uppern {M9c left}
 }
-foreach {net offset ends} $tracks {
+set offset 0.9
+foreach {net ends} $tracks {
     set y [expr {$upper_y + $offset}]
+    set upper_track($net) $y
     set xs [list [set lane_$net]]
     foreach {name side} $ends {
         drop $name $side $y
@@ -131,39 +133,34 @@ foreach {net offset ends} $tracks {
     }
     hwire m3 $y {*}$xs
     via3 [set lane_$net] $y
+    set offset [expr {$offset + 0.6}]
+}
+if {$offset - 0.6 + 0.2 > min($diode_w, $cascode_p_w) + 0.34} {
+    error "the upper row is too short for its tracks"
 }
 
-foreach {name side} {M7a left M7c left M7d right M7b right} {
-    diode $name $side bottom
-}
-foreach name {M9a M9c M9d M9b} {
+diode M7a left bottom
+diode M7c right bottom
+foreach name {M9a M9c} {
     set y_vcp [gate $name bottom]
 }
-hwire m3 $y_vcp $lane_vcp [lindex [centre M9a] 0] [lindex [centre M9b] 0]
+hwire m3 $y_vcp $lane_vcp [lindex [centre M9a] 0] [lindex [centre M9c] 0]
 via3 $lane_vcp $y_vcp
 
-# Output cascodes: out and sinkx tracks, vcn on the bottom straps
+# Output cascode: out and sinkx tracks, vcn on the bottom strap
 set y [expr {$cascode_n_y + 1.1}]
-hwire m3 $y [strip M11a left] [strip M11c left] $lane_out
-foreach name {M11a M11c} {
-    drop $name left $y
-}
-drop M11b right $y
+hwire m3 $y [strip M11a left] $lane_out
+drop M11a left $y
 via3 $lane_out $y
 
 set y [expr {$cascode_n_y + 1.8}]
-hwire m3 $y [strip M11a right] [strip M11c right] $lane_sinkx
-foreach name {M11a M11c} {
-    drop $name right $y
-}
-drop M11b left $y
+hwire m3 $y [strip M11a right] $lane_sinkx
+drop M11a right $y
 via3 $lane_sinkx $y
 set y_sinkx_upper $y
 
-foreach name {M11a M11b M11c} {
-    set y_vcn [gate $name bottom]
-}
-hwire m3 $y_vcn [lindex [centre M11a] 0] [lindex [centre M11c] 0] $lane_vcn
+set y_vcn [gate M11a bottom]
+hwire m3 $y_vcn [lindex [centre M11a] 0] $lane_vcn
 via3 $lane_vcn $y_vcn
 
 # Sink mirror: M10a diode on the left, sources meet in the middle
@@ -187,9 +184,9 @@ via3 $lane_sinkx $sink_centre
 # Internal lanes
 set y_upper_top [expr {$upper_y + 6.0}]
 foreach net {midp midn upperp uppern} {
-    vwire m4 [set lane_$net] [expr {$upper_y + 1.8}] $level2
+    vwire m4 [set lane_$net] $upper_track($net) $level2
 }
-vwire m4 $lane_lower $y_lower [expr {$upper_y + 5.3}]
+vwire m4 $lane_lower $y_lower $upper_track(lower)
 vwire m4 $lane_sinkx $sink_centre $y_sinkx_upper
 
 # Ties: vss on the substrate, vdd on the n-well
