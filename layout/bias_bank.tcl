@@ -280,6 +280,7 @@ for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$right_vss + 0.9}]
 }
 set array_right $x
+set blocked {}
 
 # Channel: one Metal4 track for each net, array nets at the top
 set channel_nets [concat [lrange $order 0 end] {t1a t1b t1c t4 icmp istep irst en1 en2 en4 testb testbuf
@@ -293,24 +294,26 @@ foreach net $channel_nets {
 set channel_bottom [expr {$channel_top - 0.7 * ($at - 1)}]
 set level(vss_right) $level(vss)
 
+# Each Metal3 object that rises into the channel is kept as {x bottom}: it
+# fills its x from bottom upwards. A new riser is clear of it when they are
+# apart in x or the riser stops below it.
 foreach {column nets} $column_nets {
     foreach net $nets {
         set x $track($column,$net)
         set net_level $level($net)
         vwire m3 $x $net_level [unit_y $top_of($column,$net)] [expr {[unit_y -1] - 1.0}]
         via3 $x $net_level
-        lappend blocked $x
+        lappend blocked [list $x [expr {$net_level - 0.2}]]
     }
 }
 
-# Periphery row under the channel, its terminals rising to the channel on
-# Metal3 clear of the array's tracks
-set row_y [expr {$channel_bottom - 4.0}]
-proc clear {xs} {
+proc clear {points} {
     global blocked
-    foreach x $xs {
+    foreach point $points {
+        lassign $point x top
         foreach other $blocked {
-            if {abs($x - $other) < 0.75} {return 0}
+            lassign $other other_x bottom
+            if {abs($x - $other_x) < 0.75 && $top > $bottom - 0.6} {return 0}
         }
     }
     return 1
@@ -321,38 +324,53 @@ proc rise {net x y} {
     via3 $x $level($net)
 }
 
-# Small devices come without the generator's vias, which break the rules at
-# minimum size; Metal1 pads take each terminal out to a stack and its riser.
-# The n devices sit in the upper row and the p devices, in their n-well, in
-# the lower row, whose risers pass the upper row clear of its own.
+# Periphery rows under the channel, their terminals rising to the channel on
+# Metal3. Small devices come without the generator's vias, which break the
+# rules at minimum size; Metal1 pads take each terminal out to a stack and
+# its riser. The long devices have a row of their own below the others,
+# whose devices fit between their risers.
 set bare {viasrc 0 viadrn 0 viagate 0}
-set row_gap 5.0
-set segments {}
-set tie_risers {}
-foreach kind {n p} row [list $row_y [expr {$row_y - $row_gap}]] {
+proc periphery_row {entries row} {
+    global bare level blocked mos_at
+    set segments {}
     set x 2.0
-    set tie_riser [expr {$x + 0.5}]
-    while {![clear $tie_riser]} {
-        set tie_riser [expr {$tie_riser + 0.1}]
-    }
-    lappend tie_risers $tie_riser
-    set x [expr {$tie_riser + 1.2}]
-    set taken [list $tie_riser]
-    foreach {name type w l drain gate_net source} $periphery {
-        if {[string match *pmos $type] != ($kind eq "p")} continue
+    set kind_now ""
+    foreach {name type w l drain gate_net source} $entries {
+        set kind [expr {[string match *pmos $type] ? "p" : "n"}]
+        if {$kind ne $kind_now} {
+            if {$kind_now ne ""} {
+                lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser]
+                set x [expr {$x + 3.0}]
+            }
+            set kind_now $kind
+            set segment_start $x
+            set tie_riser [expr {$x + 0.5}]
+            set tie_net [expr {$kind eq "p" ? "vdd" : "vss"}]
+            while {![clear [list [list $tie_riser [expr {$level($tie_net) + 0.2}]]]]} {
+                set tie_riser [expr {$tie_riser + 0.1}]
+            }
+            lappend blocked [list $tie_riser [expr {$row - 3.0}]]
+            set x [expr {$tie_riser + 1.2}]
+        }
 
         # A gate strap over the full length of a long device comes too close
         # to the source and drain contacts, so long devices get a short one
         set options [expr {$l > 10 ? [concat $bare polycov 20] : $bare}]
         set width [mos_width $type $w $l {*}$options]
+        set offset [expr {$l / 2.0 + 0.19}]
         while {1} {
             set cx [expr {$x + $width / 2.0}]
-            set offset [expr {$l / 2.0 + 0.19}]
             set risers [list [expr {$cx - $offset - 0.55}] $cx [expr {$cx + $offset + 0.55}]]
-            if {[clear $risers]} break
+            set points [lmap riser $risers net [list $drain $gate_net $source] {
+                list $riser [expr {$level($net) + 0.2}]
+            }]
+            if {[clear $points]} break
             set x [expr {$x + 0.1}]
         }
-        lappend taken {*}$risers
+        foreach riser $risers {
+            lappend blocked [list $riser [expr {$row - 1.0}]]
+        }
+
         mos $name $type $w $l $cx $row {*}$options
         foreach {side net riser} [list left $drain [lindex $risers 0] right $source [lindex $risers 2]] {
             set strip [strip $name $side]
@@ -369,25 +387,42 @@ foreach kind {n p} row [list $row_y [expr {$row_y - $row_gap}]] {
         rise $gate_net $cx [expr {$top + 0.35}]
         set x [expr {$x + $width + 2.0}]
     }
-    lappend segments [list $kind 2.0 [expr {$x - 1.0}] [expr {$row - 2.2}]]
-    lappend blocked {*}$taken
+    lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser]
+    return $segments
 }
 
-# Row ties: vss under the n segments, vdd under the p segment in its n-well
-foreach segment $segments riser $tie_risers {
-    lassign $segment kind x0 x1 tie_y
-    set tie [expr {$kind eq "p" ? "ntap" : "ptap"}]
-    set net [expr {$kind eq "p" ? "vdd" : "vss"}]
-    rect $tie $x0 [expr {$tie_y - 0.22}] $x1 [expr {$tie_y + 0.22}]
-    rect ${tie}c [expr {$x0 + 0.1}] [expr {$tie_y - 0.15}] [expr {$x1 - 0.1}] [expr {$tie_y + 0.15}]
-    rect m1 $x0 [expr {$tie_y - 0.2}] $x1 [expr {$tie_y + 0.2}]
-    stack m1 m3 [expr {$riser - 0.15}] [expr {$tie_y - 0.15}] [expr {$riser + 0.15}] [expr {$tie_y + 0.15}]
-    rise $net $riser $tie_y
-    if {$kind eq "p"} {
-        rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$tie_y + 3.4}]
+set short {}
+set long {}
+foreach {name type w l drain gate_net source} $periphery {
+    if {$l > 10} {
+        lappend long $name $type $w $l $drain $gate_net $source
+    } else {
+        lappend short $name $type $w $l $drain $gate_net $source
     }
 }
-set right [expr {max($array_right, [tcl::mathfunc::max {*}[lmap segment $segments {lindex $segment 2}]] + 1.0)}]
+set upper_row [expr {$channel_bottom - 4.0}]
+set lower_row [expr {$upper_row - 5.5}]
+set rows_drawn [list $lower_row [periphery_row $long $lower_row] $upper_row [periphery_row $short $upper_row]]
+
+# Row ties: vss under the n segments, vdd under the p segments in their n-well
+set right $array_right
+foreach {row segments} $rows_drawn {
+    set tie_y [expr {$row - 2.2}]
+    foreach segment $segments {
+        lassign $segment kind x0 x1 riser
+        set tie [expr {$kind eq "p" ? "ntap" : "ptap"}]
+        set net [expr {$kind eq "p" ? "vdd" : "vss"}]
+        rect $tie $x0 [expr {$tie_y - 0.22}] $x1 [expr {$tie_y + 0.22}]
+        rect ${tie}c [expr {$x0 + 0.1}] [expr {$tie_y - 0.15}] [expr {$x1 - 0.1}] [expr {$tie_y + 0.15}]
+        rect m1 $x0 [expr {$tie_y - 0.2}] $x1 [expr {$tie_y + 0.2}]
+        stack m1 m3 [expr {$riser - 0.15}] [expr {$tie_y - 0.15}] [expr {$riser + 0.15}] [expr {$tie_y + 0.15}]
+        rise $net $riser $tie_y
+        if {$kind eq "p"} {
+            rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$row + 0.7}]
+        }
+        set right [expr {max($right, $x1 + 1.0)}]
+    }
+}
 
 # Channel tracks, labelled where they are ports
 foreach net $channel_nets {
