@@ -24,6 +24,8 @@ build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
+build/layout/wlr_load.gds: build/layout/wlr_slice.gds
+
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null

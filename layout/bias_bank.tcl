@@ -25,8 +25,10 @@ set legs {
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
-    qf 4 legq
-    qh 2 legq
+    g2q 4 leg2
+    g4h 2 leg4
+    qf  4 legq
+    qh  2 legq
 }
 
 # Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source
@@ -72,8 +74,8 @@ set periphery {
 set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss}
 
 set columns 4
-set rows 46
-set chain_rows 4
+set rows 48
+set chain_rows 6
 set pitch 2.5
 
 # Slot assignment. Parallel legs take point-symmetric pairs of slots, handed

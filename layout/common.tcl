@@ -189,6 +189,22 @@ proc finish {cell} {
     gds write $folder/$cell.gds
 }
 
+# Lane positions of a cell, kept next to its GDS for the cells that sit on it
+proc write_lanes {cell lanes} {
+    set folder [file join [file dirname [info script]] .. build layout]
+    file mkdir $folder
+    set out [open [file join $folder $cell.lanes] w]
+    puts $out $lanes
+    close $out
+}
+
+proc read_lanes {cell} {
+    set in [open [file join [file dirname [info script]] .. build layout $cell.lanes]]
+    set lanes [read $in]
+    close $in
+    return $lanes
+}
+
 proc start {cell} {
     drc off
     snap internal

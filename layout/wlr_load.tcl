@@ -75,12 +75,39 @@ row mirror {M6a M8a M8b M6b} $centre $mirror_y 1.5
 
 rect nwell 0 $well_bottom $width $well_top
 
-# Lanes on Metal4, the arms mirrored about the centre
-foreach {net offset} {midp -19 upperp -17 armp -15 vdd -13 out -6 vcp -4 vss 0
-                      vcn 4 lower 6 armn 15 uppern 17 midn 19} {
-    set lane_$net [expr {$centre + $offset}]
+# Lanes on Metal4. The load sits on top of a stack of slices, so its armp,
+# armn, vdd and vss lanes continue the slice's and the others keep clear of
+# the slice's input lanes at the joint.
+set slice [read_lanes wlr_slice]
+set taken {}
+foreach net {armp armn vdd vss} {
+    set lane_$net [dict get $slice $net]
+    lappend taken [set lane_$net]
 }
-set lane_sinkx [expr {[strip M10b right] + 0.8}]
+lappend taken [dict get $slice inp] [dict get $slice inn]
+proc free_lane {preferred} {
+    upvar taken taken
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$preferred + 0.1 * $step}] [expr {$preferred - 0.1 * $step}]] {
+            set near 0
+            foreach other $taken {
+                if {abs($x - $other) < 1.0} {set near 1}
+            }
+            if {!$near && $x > 0.5} {
+                lappend taken $x
+                return $x
+            }
+        }
+    }
+    error "no room for a lane near $preferred"
+}
+foreach {net offset} {midp -19 upperp -17.5 out -9 vcp -4 vcn 2 lower 6 uppern 17.5 midn 19} {
+    set lane_$net [free_lane [expr {$centre + $offset}]]
+}
+set lane_sinkx [free_lane [expr {[strip M10b right] + 0.8}]]
+if {$lane_vss > [strip M10b right] - 0.6 || $lane_upperp > [strip M8b left] - 0.6 || $lane_uppern < [strip M8a right] + 0.6} {
+    error "the slice's lanes leave no room for the load's own"
+}
 
 # Mirror row: vdd, then mid and upper nodes out to their lanes
 set level0 [expr {$mirror_y + 0.75}]
@@ -101,15 +128,18 @@ foreach {name side net level} {M6a left midp level1 M6b right midn level1
     via3 $x $y
 }
 
-foreach name {M6a M8a M8b M6b} {
-    set y_mirror_gate [gate $name bottom]
+# Mirror gates: armp from the bottom straps, armn from the top straps, so
+# that the two gate tracks never meet whatever the lanes
+foreach name {M6a M8a} {
+    set y_armp_gate [gate $name bottom]
 }
-hwire m3 $y_mirror_gate [lindex [centre M6a] 0] $lane_armp
-hwire m3 $y_mirror_gate [lindex [centre M8a] 0] $lane_armp
-via3 $lane_armp $y_mirror_gate
-hwire m3 $y_mirror_gate [lindex [centre M8b] 0] $lane_armn
-hwire m3 $y_mirror_gate [lindex [centre M6b] 0] $lane_armn
-via3 $lane_armn $y_mirror_gate
+foreach name {M8b M6b} {
+    set y_armn_gate [gate $name top]
+}
+hwire m3 $y_armp_gate [lindex [centre M6a] 0] [lindex [centre M8a] 0] $lane_armp
+via3 $lane_armp $y_armp_gate
+hwire m3 $y_armn_gate [lindex [centre M8b] 0] [lindex [centre M6b] 0] $lane_armn
+via3 $lane_armn $y_armn_gate
 
 # Upper row: one Metal3 track for each net
 set tracks {
@@ -203,6 +233,12 @@ foreach net {armp armn out vcn vcp vdd vss} {
     set x [set lane_$net]
     pin $net m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
 }
+
+set lanes [dict create width $width height $height]
+foreach net {armp armn out vcn vcp vdd vss} {
+    dict set lanes $net [set lane_$net]
+}
+write_lanes wlr_load $lanes
 
 finish wlr_load
 quit -noprompt

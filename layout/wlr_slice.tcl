@@ -198,5 +198,11 @@ foreach net {inp inn armp armn vdd vss} {
 }
 pin tail m4 [expr {$lane_tail - 0.15}] [expr {$lower_y - 0.2}] [expr {$lane_tail + 0.15}] [expr {$diode_y + 0.2}]
 
+set lanes [dict create width $width height $height]
+foreach net {inp inn armp armn vdd vss tail} {
+    dict set lanes $net [set lane_$net]
+}
+write_lanes wlr_slice $lanes
+
 finish wlr_slice
 quit -noprompt
