@@ -2,7 +2,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := cap_pair wlr_slice wlr_load bias_bank
+LEAVES := cap_pair wlr_slice wlr_load bias_bank
+LAYOUTS := $(LEAVES) filter_core
 
 .PHONY: all netlists rtl layout typical test clean
 
@@ -25,6 +26,7 @@ build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/wlr_load.gds: build/layout/wlr_slice.gds
+build/layout/filter_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout

@@ -435,5 +435,11 @@ foreach net $ports {
     pin $net m4 0.4 [expr {$y - 0.15}] [expr {$right - 0.4}] [expr {$y + 0.15}]
 }
 
+set lanes [dict create]
+foreach net $ports {
+    dict set lanes $net $level($net)
+}
+write_lanes bias_bank $lanes
+
 finish bias_bank
 quit -noprompt

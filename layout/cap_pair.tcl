@@ -144,5 +144,10 @@ pin c2 m6 $right_bus [expr {$middle_y - 5.0}] [expr {$right_bus + $bus}] [expr {
 set middle [unit_x [expr {$columns / 2}]]
 pin vss m6 [expr {$middle + $tab_x0}] [expr {-$reach + 0.05}] [expr {$middle + $tab_x1}] [expr {-$reach + 0.45}]
 
+write_lanes cap_pair [dict create \
+    c1 [list $left_bus $bottom [expr {$left_bus + $bus}] $top] \
+    c2 [list $right_bus [expr {$middle_y - 5.0}] [expr {$right_bus + $bus}] [expr {$middle_y + 5.0}]] \
+    vss [list [expr {$middle + $tab_x0}] [expr {-$reach}] [expr {$middle + $tab_x1}] 1.0]]
+
 finish cap_pair
 quit -noprompt

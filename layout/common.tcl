@@ -168,6 +168,15 @@ proc ptap_strip {x0 x1 y lanes} {
     }
 }
 
+# Places a cell with its own origin at x y, which stays put whatever the
+# cell's extent (a cell read back from GDS can reach past its drawn box)
+proc place_at {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
 proc extent {name} {
     select cell $name
     set values [box values]
@@ -191,6 +200,9 @@ proc finish {cell} {
 
 # Lane positions of a cell, kept next to its GDS for the cells that sit on it
 proc write_lanes {cell lanes} {
+    select top cell
+    dict set lanes bbox [box values]
+    select clear
     set folder [file join [file dirname [info script]] .. build layout]
     file mkdir $folder
     set out [open [file join $folder $cell.lanes] w]

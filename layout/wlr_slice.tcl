@@ -198,7 +198,7 @@ foreach net {inp inn armp armn vdd vss} {
 }
 pin tail m4 [expr {$lane_tail - 0.15}] [expr {$lower_y - 0.2}] [expr {$lane_tail + 0.15}] [expr {$diode_y + 0.2}]
 
-set lanes [dict create width $width height $height]
+set lanes [dict create width $width height $height tail_low [expr {$lower_y - 0.2}] tail_high [expr {$diode_y + 0.2}]]
 foreach net {inp inn armp armn vdd vss tail} {
     dict set lanes $net [set lane_$net]
 }
