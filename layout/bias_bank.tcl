@@ -78,10 +78,9 @@ set rows 48
 set chain_rows 6
 set pitch 2.5
 
-# Slot assignment. Parallel legs take point-symmetric pairs of slots, handed
-# out in proportion to their size so that every leg is spread over the array
-# with its centroid in the middle. Chains sit in a block of the two middle
-# columns, which is symmetric in itself.
+# Parallel legs take point-symmetric pairs of slots in proportion to their
+# size, so that every leg is spread over the array with its centroid in the
+# middle. Chains fill a block of the two middle columns, which is symmetric.
 set chain_first [expr {$rows / 2 - $chain_rows / 2}]
 set chain_columns [list [expr {$columns / 2 - 1}] [expr {$columns / 2}]]
 proc in_chain_block {column row} {
@@ -153,7 +152,7 @@ if {$spare < 0} {
     error "the array has too few slots"
 }
 
-# Spare pairs go first, which puts them at the ends of the outer columns
+# Spare pairs first, at the ends of the outer columns
 set next $spare
 while {1} {
     set best ""
@@ -181,8 +180,7 @@ foreach {first second} $odd {
     take [mirror $place] $second
 }
 
-# Columns: left strips go to one Metal3 track for each drain net at the left,
-# right strips to vss at the right, gates joined on Metal2 down the middle
+# Columns
 set order {iref vss vcp legcmp leg1 leg2 leg4 legq legqt legrst legstep t3 t2}
 set unit_width [mos_width $unit_type $unit_w $unit_l]
 set base 32.0
@@ -235,7 +233,7 @@ for {set column 0} {$column < $columns} {incr column} {
             via via2 [expr {$right_vss - 0.15}] [expr {$y - 0.15}] [expr {$right_vss + 0.15}] [expr {$y + 0.15}]
         }
 
-        # Gates join on Metal2 up each run of units, and each run reaches iref at its foot
+        # Gates, joined up each run of units
         if {$kind ne "dummy"} {
             if {[lindex $slot($column,[expr {$row - 1}]) 0] eq "dummy"} {
                 set y_gate [gate $name bottom]
@@ -262,7 +260,7 @@ for {set column 0} {$column < $columns} {incr column} {
         rect m2 [expr {$to - 0.15}] $y0 [expr {$to + 0.15}] $y1
     }
 
-    # Substrate ties under the vss tracks on both sides
+    # Substrate ties
     set y_low [expr {[unit_y -1] - 1.4}]
     set y_high [expr {[unit_y $rows] + 1.0}]
     foreach tie [list $track($column,vss) $right_vss] {
@@ -284,7 +282,7 @@ for {set column 0} {$column < $columns} {incr column} {
 set array_right $x
 set blocked {}
 
-# Channel: one Metal4 track for each net, array nets at the top
+# Channel, array nets at the top
 set channel_nets [concat [lrange $order 0 end] {t1a t1b t1c t4 icmp istep irst en1 en2 en4 testb testbuf
     a0 a1 a2 test a0b a1b a2b nor_a0 nor_a1 nand vcn pbottom pcopy nbottom vdd}]
 set channel_top [expr {[unit_y -1] - 2.6}]
@@ -296,9 +294,9 @@ foreach net $channel_nets {
 set channel_bottom [expr {$channel_top - 0.7 * ($at - 1)}]
 set level(vss_right) $level(vss)
 
-# Each Metal3 object that rises into the channel is kept as {x bottom}: it
-# fills its x from bottom upwards. A new riser is clear of it when they are
-# apart in x or the riser stops below it.
+# Every Metal3 object that rises into the channel is kept as {x bottom} and
+# fills its x from bottom upwards. A riser is clear of it when they are apart
+# in x or the riser stops below it.
 foreach {column nets} $column_nets {
     foreach net $nets {
         set x $track($column,$net)
@@ -326,11 +324,10 @@ proc rise {net x y} {
     via3 $x $level($net)
 }
 
-# Periphery rows under the channel, their terminals rising to the channel on
-# Metal3. Small devices come without the generator's vias, which break the
-# rules at minimum size; Metal1 pads take each terminal out to a stack and
-# its riser. The long devices have a row of their own below the others,
-# whose devices fit between their risers.
+# Periphery rows. Small devices are drawn without the generator's vias, which
+# break the rules at minimum size, and Metal1 pads take each terminal out to a
+# stack. The long devices get a row of their own, so that the small ones fit
+# between their risers.
 set bare {viasrc 0 viadrn 0 viagate 0}
 proc periphery_row {entries row} {
     global bare level blocked mos_at
@@ -406,7 +403,7 @@ set upper_row [expr {$channel_bottom - 4.0}]
 set lower_row [expr {$upper_row - 5.5}]
 set rows_drawn [list $lower_row [periphery_row $long $lower_row] $upper_row [periphery_row $short $upper_row]]
 
-# Row ties: vss under the n segments, vdd under the p segments in their n-well
+# Row ties
 set right $array_right
 foreach {row segments} $rows_drawn {
     set tie_y [expr {$row - 2.2}]
@@ -426,7 +423,7 @@ foreach {row segments} $rows_drawn {
     }
 }
 
-# Channel tracks, labelled where they are ports
+# Channel tracks and ports
 foreach net $channel_nets {
     hwire m4 $level($net) 0.6 [expr {$right - 0.6}]
 }

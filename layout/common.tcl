@@ -57,9 +57,9 @@ proc place {cell name x y {orient 0}} {
     select clear
 }
 
-# A MOSFET centred at cx cy; its terminals are kept in mos_at for the procs
-# below. The generator puts source and drain on Metal2 strips 0.2 wide at
-# the left and right, and the gate on Metal2 straps across the top and bottom.
+# MOSFET centred at cx cy, with its terminals kept in mos_at. The generator
+# puts source and drain on Metal2 strips 0.2 wide at the left and right, and
+# the gate on Metal2 straps across the top and bottom.
 proc mos {name type w l cx cy args} {
     global mos_at mos_size
     set cell [device $type w $w l $l {*}$args]
@@ -128,7 +128,7 @@ proc gate {name side} {
     return $y
 }
 
-# Diode connection: the gate strap joined to one strip on Metal2
+# Gate strap joined to one strip
 proc diode {name side strap_side} {
     global mos_at
     lassign $mos_at($name) cx cy w l

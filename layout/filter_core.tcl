@@ -8,9 +8,7 @@ foreach cell {bias_bank wlr_slice wlr_load cap_pair} {
 }
 start filter_core
 
-# Stacks of slices with their loads on top: name, slice tails from the
-# bottom, inp, inn, output, loads. Gm3 and Gm2 are mirror images about the
-# core's axis, Gm3 to its left.
+# OTA stacks: name, slice tails from the bottom, inp, inn, output, loads
 set stacks {
     gm1 {t1c t1c t1c t1c t1b t1b t1a} g1in vcm  vout 1
     gm3 {t3 t3 t3 t3}                 vcm  v1   vout 1
@@ -34,7 +32,7 @@ set width [expr {$cap_x1 - $cap_x0}]
 set axis [expr {$width / 2.0}]
 set gap 3.0
 
-# Bank at the bottom, then the channel that joins it to the OTAs
+# Bank and channel
 set bank_x 2.0
 place_at bias_bank bank [expr {$bank_x - $bank_x0}] [expr {-$bank_y0}]
 proc bank_y {net} {
@@ -49,8 +47,7 @@ foreach net $channel_nets {
 }
 set channel_top $level([lindex $channel_nets end])
 
-# Stack frames: x in a slice's own coordinates maps to frame + x, or to
-# frame - x in a mirrored stack
+# Stack frames, Gm2 mirroring Gm3 about the axis
 set frame(gm3) [expr {$axis - $gap / 2.0 - $load_w}]
 set frame(gm1) [expr {$frame(gm3) - $gap - $load_w}]
 set frame(gm2) [expr {2.0 * $axis - $frame(gm3)}]
@@ -75,7 +72,7 @@ set vout_y [expr {$ota_top + 3.0}]
 set wire_y(v1) $v1_y
 set wire_y(vout) $vout_y
 
-# A Metal5 drop from a Metal4 lane to a Metal4 track, with a via at each end
+# Metal5 drop between Metal4 ends
 proc drop4 {x y0 y1} {
     vwire m5 $x $y0 $y1
     foreach y [list $y0 $y1] {
@@ -97,8 +94,7 @@ foreach {stack tails inp inn out loads} $stacks {
         put wlr_load ${stack}_load$at $stack [expr {$load_bottom + $at * $load_h}]
     }
 
-    # Tails: joined up each run of slices on the same leg, each run dropping
-    # to the channel on its own Metal5 column
+    # Tails, one drop for each run of slices on a leg
     set tail_x [fx $stack [lane wlr_slice tail]]
     set offsets {0 1.05 3.55}
     set run 0
@@ -117,7 +113,7 @@ foreach {stack tails inp inn out loads} $stacks {
         }
     }
 
-    # Inputs: up to the signal wires or down to the channel
+    # Inputs, supplies and outputs
     foreach net [list $inp $inn] lane_net {inp inn} {
         set x [fx $stack [lane wlr_slice $lane_net]]
         if {$net in {vout v1}} {
@@ -139,15 +135,14 @@ foreach {stack tails inp inn out loads} $stacks {
     lappend ${out}_xs $x
 }
 
-# Bank outputs and supplies up to the channel, clear of the OTAs' drops
+# Bank outputs and supplies
 set bank_nets {vdd vss vcn vcp t1a t1b t1c t2 t3 t4}
 set columns [concat [lmap offset {2 3.5 5 6.5 8 9.5 11 12.5} {fx gm1 $offset}] [lmap offset {2 3.5} {fx gm3 $offset}]]
 foreach net $bank_nets x $columns {
     drop4 $x [bank_y $net] $level($net)
 }
 
-# Capacitor pair on top, c1 down its left edge to vout and c2 down its right
-# edge to v1; its vss comes down the axis between Gm3 and Gm2
+# Capacitor pair, its vss down the axis
 set cap_y [expr {$ota_top + 5.5}]
 place_at cap_pair cap [expr {-$cap_x0}] [expr {$cap_y - $cap_y0}]
 proc cap_rect {net} {
@@ -169,7 +164,7 @@ lassign [cap_rect vss] x0 y0 x1 y1
 rect m5 [expr {$axis - 0.5}] [expr {$level(vss) - 0.2}] [expr {$axis + 0.5}] [expr {$y0 + 0.5}]
 via via4 [expr {$axis - 0.15}] [expr {$level(vss) - 0.15}] [expr {$axis + 0.15}] [expr {$level(vss) + 0.15}]
 
-# Signal wires under the capacitors, and the channel tracks
+# Signal wires and channel tracks
 foreach net {vout v1} {
     set xs [set ${net}_xs]
     set x0 [tcl::mathfunc::min {*}$xs]
@@ -185,7 +180,7 @@ foreach net $channel_nets {
     }
 }
 
-# Bank ports out at the left edge
+# Word, test and enable ports
 foreach net $word_ports {
     set y [bank_y $net]
     pin $net m4 0 [expr {$y - 0.15}] [expr {$bank_x + 0.6}] [expr {$y + 0.15}]

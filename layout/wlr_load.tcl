@@ -109,7 +109,7 @@ if {$lane_vss > [strip M10b right] - 0.6 || $lane_upperp > [strip M8b left] - 0.
     error "the slice's lanes leave no room for the load's own"
 }
 
-# Mirror row: vdd, then mid and upper nodes out to their lanes
+# Mirror row tracks
 set level0 [expr {$mirror_y + 0.75}]
 set level1 [expr {$mirror_y + 1.3}]
 set level2 [expr {$mirror_y + 1.85}]
@@ -128,8 +128,7 @@ foreach {name side net level} {M6a left midp level1 M6b right midn level1
     via3 $x $y
 }
 
-# Mirror gates: armp from the bottom straps, armn from the top straps, so
-# that the two gate tracks never meet whatever the lanes
+# Mirror gates, armp below and armn above so that their tracks never meet
 foreach name {M6a M8a} {
     set y_armp_gate [gate $name bottom]
 }
@@ -141,7 +140,7 @@ via3 $lane_armp $y_armp_gate
 hwire m3 $y_armn_gate [lindex [centre M8b] 0] [lindex [centre M6b] 0] $lane_armn
 via3 $lane_armn $y_armn_gate
 
-# Upper row: one Metal3 track for each net
+# Upper row, one Metal3 track per net
 set tracks {
     armp   {M7a left}
     midp   {M7a right}
@@ -177,7 +176,7 @@ foreach name {M9a M9c} {
 hwire m3 $y_vcp $lane_vcp [lindex [centre M9a] 0] [lindex [centre M9c] 0]
 via3 $lane_vcp $y_vcp
 
-# Output cascode: out and sinkx tracks, vcn on the bottom strap
+# Output cascode
 set y [expr {$cascode_n_y + 1.1}]
 hwire m3 $y [strip M11a left] $lane_out
 drop M11a left $y
@@ -193,7 +192,7 @@ set y_vcn [gate M11a bottom]
 hwire m3 $y_vcn [lindex [centre M11a] 0] $lane_vcn
 via3 $lane_vcn $y_vcn
 
-# Sink mirror: M10a diode on the left, sources meet in the middle
+# Sink mirror
 diode M10a left top
 set sink_centre [lindex [centre M10a] 1]
 foreach name {M10a M10b} {
@@ -219,7 +218,7 @@ foreach net {midp midn upperp uppern} {
 vwire m4 $lane_lower $y_lower $upper_track(lower)
 vwire m4 $lane_sinkx $sink_centre $y_sinkx_upper
 
-# Ties: vss on the substrate, vdd on the n-well
+# Ties
 foreach y [list $tap_bottom $tap_middle] {
     ptap_strip 0 $width $y $lane_vss
 }

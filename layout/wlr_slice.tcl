@@ -137,7 +137,7 @@ drop M4a right $y_bumpsrc
 drop M4b left $y_bumpsrc
 via3 $lane_bumpsrc $y_bumpsrc
 
-# Gates: inp from the bottom straps, inn from the top straps
+# Gates, inp below and inn above
 foreach name {M1a_1 M1a_2 M3a M3b} {
     set y_inp [gate $name bottom]
 }
@@ -191,7 +191,7 @@ foreach y [list $tap_bottom $tap_middle $tap_top] {
     ptap_strip 0 $width $y $lane_vss
 }
 
-# Ports: full-height lanes, so that stacked slices join by abutment
+# Full-height port lanes, joined by abutment in a stack
 foreach net {inp inn armp armn vdd vss} {
     set x [set lane_$net]
     pin $net m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
