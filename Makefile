@@ -7,9 +7,13 @@ LAYOUTS := $(LEAVES) filter_core
 
 .PHONY: all netlists rtl layout typical test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/filter_core.spice
+
+# the core's schematic for LVS and simulation: the hand level and its leaf cells
+build/xschem/filter_core.spice: design/filter_core.spice $(LEAVES:%=build/xschem/%.spice)
+	cat $^ > $@
 
 # xschem needs its own folder in HOME, and undo in memory when runs overlap
 build/xschem/%.spice: design/%.sch

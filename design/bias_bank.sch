@@ -30,31 +30,25 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {long unit, diode VDS over 10 UT hot, 0.5 nA at 27 C} -40 55 0 0 0.20 0.20 {}
 T {Itau legs} 480 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=Mtwo[26:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=Mtwo[27:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 520 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 560 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Itau of 13.5 nA, sets f0} 500 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 260 0 0 {name=Mthree[26:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Itau of 14 nA, sets f0} 500 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 260 0 0 {name=Mthree[27:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 230 0 1 {name=l9 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 520 260 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 560 290 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 260 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {Itau of 13.5 nA, sets f0} 500 315 0 0 0.20 0.20 {}
+T {Itau of 14 nA, sets f0} 500 315 0 0 0.20 0.20 {}
 T {IQ legs} 1020 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=Mq[6:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=Mq[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=legq}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {IQ of 7.75 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1040 0 0 {name=Mqh[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1010 0 1 {name=l601 sig_type=std_logic lab=legq,qh1}
-C {lab_pin.sym} 1060 1040 0 0 {name=l602 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1100 1070 0 1 {name=l603 sig_type=std_logic lab=qh1,vss}
-C {lab_pin.sym} 1100 1040 0 1 {name=l604 sig_type=std_logic lab=vss}
-T {two in series, a half unit} 1040 1095 0 0 0.20 0.20 {}
+T {IQ of 8 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Sq l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 1 {name=l17 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 1060 260 0 0 {name=l18 sig_type=std_logic lab=testb}
@@ -79,7 +73,7 @@ C {lab_pin.sym} 1640 -30 0 1 {name=l29 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 1600 0 0 0 {name=l30 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {Gm1 unit of 7 units, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
+T {Gm1 unit of 7.25 units, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 520 0 0 {name=S1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 490 0 1 {name=l37 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} 1600 520 0 0 {name=l38 sig_type=std_logic lab=en1}
@@ -98,7 +92,7 @@ C {lab_pin.sym} 1600 1300 0 0 {name=l50 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 1640 1330 0 1 {name=l51 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1640 1300 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 1355 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1560 0 0 {name=Mg4[27:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1560 0 0 {name=Mg4[28:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 1530 0 1 {name=l53 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 1600 1560 0 0 {name=l54 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 1590 0 1 {name=l55 sig_type=std_logic lab=vss}
@@ -110,24 +104,24 @@ C {lab_pin.sym} 1600 1820 0 0 {name=l58 sig_type=std_logic lab=en4}
 C {lab_pin.sym} 1640 1850 0 1 {name=l59 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 1640 1820 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 1875 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1300 0 0 {name=Mqf[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1270 0 1 {name=l701 sig_type=std_logic lab=legq,qf1,qf2,qf3}
-C {lab_pin.sym} 1060 1300 0 0 {name=l702 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1100 1330 0 1 {name=l703 sig_type=std_logic lab=qf1,qf2,qf3,vss}
-C {lab_pin.sym} 1100 1300 0 1 {name=l704 sig_type=std_logic lab=vss}
-T {four in series, a quarter unit} 1040 1355 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2080 0 0 {name=Mg2q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 2050 0 1 {name=l801 sig_type=std_logic lab=leg2,quarter4,quarter5,quarter6}
-C {lab_pin.sym} 1600 2080 0 0 {name=l802 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1640 2110 0 1 {name=l803 sig_type=std_logic lab=quarter4,quarter5,quarter6,vss}
-C {lab_pin.sym} 1640 2080 0 1 {name=l804 sig_type=std_logic lab=vss}
-T {four in series, a quarter unit; the 2 and 4 legs are 2 % long to make up the load's compression} 1580 2135 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2340 0 0 {name=Mg4h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 2310 0 1 {name=l805 sig_type=std_logic lab=leg4,half4}
-C {lab_pin.sym} 1600 2340 0 0 {name=l806 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1640 2370 0 1 {name=l807 sig_type=std_logic lab=half4,vss}
-C {lab_pin.sym} 1640 2340 0 1 {name=l808 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2080 0 0 {name=Mg1q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2050 0 1 {name=l1001 sig_type=std_logic lab=leg1,quarter1,quarter2,quarter3}
+C {lab_pin.sym} 1600 2080 0 0 {name=l1002 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2110 0 1 {name=l1003 sig_type=std_logic lab=quarter1,quarter2,quarter3,vss}
+C {lab_pin.sym} 1640 2080 0 1 {name=l1004 sig_type=std_logic lab=vss}
+T {four in series, a quarter unit} 1580 2135 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2340 0 0 {name=Mg2h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2310 0 1 {name=l1005 sig_type=std_logic lab=leg2,half2}
+C {lab_pin.sym} 1600 2340 0 0 {name=l1006 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2370 0 1 {name=l1007 sig_type=std_logic lab=half2,vss}
+C {lab_pin.sym} 1640 2340 0 1 {name=l1008 sig_type=std_logic lab=vss}
 T {two in series, a half unit} 1580 2395 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2600 0 0 {name=Mg4h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2570 0 1 {name=l1009 sig_type=std_logic lab=leg4,half4}
+C {lab_pin.sym} 1600 2600 0 0 {name=l1010 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2630 0 1 {name=l1011 sig_type=std_logic lab=half4,vss}
+C {lab_pin.sym} 1640 2600 0 1 {name=l1012 sig_type=std_logic lab=vss}
+T {two in series; the 4 leg is 1.7 % long to make up the load's compression} 1580 2655 0 0 0.20 0.20 {}
 T {test legs} 2100 -160 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=Mcmp[31:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l61 sig_type=std_logic lab=legcmp}
@@ -327,17 +321,6 @@ C {lab_pin.sym} 4220 750 0 1 {name=l485 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 4180 780 0 0 {name=l486 sig_type=std_logic lab=testb}
 C {lab_pin.sym} 4220 810 0 1 {name=l487 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 780 0 1 {name=l488 sig_type=std_logic lab=vss}
-T {wire loads} 4680 -160 0 0 0.40 0.40 {}
-C {capa.sym} 4740 0 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 4740 -30 0 1 {name=l201 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 4740 30 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {capa.sym} 4740 260 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 4740 230 0 1 {name=l203 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 4740 290 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {capa.sym} 4740 520 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 4740 490 0 1 {name=l205 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 4740 550 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {Cw1 to Cw3 are estimated wire loads} -400 -320 0 0 0.30 0.30 {}
 T {Units are thick oxide so that the iref diode stays above 4 UT at ff and 70 C} -400 -360 0 0 0.30 0.30 {}
 T {Every switched leg keeps its own minimum-length switch because a long unit still leaks hot at VGS = 0} -400 -400 0 0 0.30 0.30 {}
 

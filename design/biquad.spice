@@ -1,7 +1,5 @@
 * Shrellow two-integrator-loop biquad
 
-.include filter_core.spice
-
 .subckt biquad vin vstep vcm iref a0 a1 a2 test hold vout v1 icmp istep irst vdd vss
 
 * input select

@@ -138,10 +138,3 @@ C {lab_pin.sym} 1080 680 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 650 0 0 {name=CD22 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 620 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 680 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 0 0 0 {name=Cw1 value=30f m=1 device=capacitor}
-C {lab_pin.sym} 1400 -30 0 0 {name=l88 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1400 30 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {estimated wire load across the array} 1420 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1400 250 0 0 {name=Cw2 value=30f m=1 device=capacitor}
-C {lab_pin.sym} 1400 220 0 0 {name=l90 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1400 280 0 0 {name=l91 sig_type=std_logic lab=vss}

@@ -81,17 +81,3 @@ C {lab_pin.sym} 1600 520 0 0 {name=l58 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1640 550 0 1 {name=l59 sig_type=std_logic lab=sinkx}
 C {lab_pin.sym} 1640 520 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {output cascode, small so that sinkx stays fast} 1580 575 0 0 0.20 0.20 {}
-T {wire loads} 2100 -160 0 0 0.40 0.40 {}
-C {capa.sym} 2160 0 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} 2160 -30 0 1 {name=l69 sig_type=std_logic lab=armp}
-C {lab_pin.sym} 2160 30 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 2160 260 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 2160 230 0 1 {name=l71 sig_type=std_logic lab=armn}
-C {lab_pin.sym} 2160 290 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {capa.sym} 2160 520 0 0 {name=Cw3 value=3f m=1}
-C {lab_pin.sym} 2160 490 0 1 {name=l73 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 2160 550 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {capa.sym} 2160 780 0 0 {name=Cw4 value=5f m=1}
-C {lab_pin.sym} 2160 750 0 1 {name=l75 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2160 810 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {Cw1 to Cw4 are estimated wire loads} -400 -320 0 0 0.30 0.30 {}

@@ -12,18 +12,30 @@ C {iopin.sym} -400 240 0 0 {name=p5 lab=tail}
 C {iopin.sym} -400 300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p7 lab=vss}
 T {input pair} -60 -160 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=2.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=armp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=srcp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 8, weak inversion and area for flicker} -40 55 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1b l=2.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two 10/2.5 fingers make W/L 8, weak inversion and area for flicker} -40 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1b l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=armn}
 C {lab_pin.sym} -20 260 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 290 0 1 {name=l7 sig_type=std_logic lab=srcn}
 C {lab_pin.sym} 20 260 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W/L 8, weak inversion and area for flicker} -40 315 0 0 0.20 0.20 {}
+T {two 10/2.5 fingers make W/L 8, weak inversion and area for flicker} -40 315 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M1c l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l901 sig_type=std_logic lab=armp}
+C {lab_pin.sym} -20 520 0 0 {name=l902 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 550 0 1 {name=l903 sig_type=std_logic lab=srcp}
+C {lab_pin.sym} 20 520 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {second finger of M1a, as drawn} -40 575 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M1d l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l905 sig_type=std_logic lab=armn}
+C {lab_pin.sym} -20 780 0 0 {name=l906 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 20 810 0 1 {name=l907 sig_type=std_logic lab=srcn}
+C {lab_pin.sym} 20 780 0 1 {name=l908 sig_type=std_logic lab=vss}
+T {second finger of M1b, as drawn} -40 835 0 0 0.20 0.20 {}
 T {degeneration} 480 -160 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=M2a l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l9 sig_type=std_logic lab=srcp}
@@ -68,15 +80,4 @@ C {lab_pin.sym} 1060 1040 0 0 {name=l34 sig_type=std_logic lab=bumpsrc}
 C {lab_pin.sym} 1100 1070 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1100 1040 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {same density as M2a and M2b} 1040 1095 0 0 0.20 0.20 {}
-T {wire loads} 1560 -160 0 0 0.40 0.40 {}
-C {capa.sym} 1620 0 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} 1620 -30 0 1 {name=l37 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1620 30 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 1620 260 0 0 {name=Cw2 value=1f m=1}
-C {lab_pin.sym} 1620 230 0 1 {name=l39 sig_type=std_logic lab=srcp}
-C {lab_pin.sym} 1620 290 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 1620 520 0 0 {name=Cw3 value=1f m=1}
-C {lab_pin.sym} 1620 490 0 1 {name=l41 sig_type=std_logic lab=srcn}
-C {lab_pin.sym} 1620 550 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {Cw1 to Cw3 are estimated wire loads} -400 -320 0 0 0.30 0.30 {}
 T {Gm4 runs one slice, Gm2 and Gm3 four, Gm1 one, two and four on separate legs, so every diode sits at one current density} -400 -360 0 0 0.30 0.30 {}

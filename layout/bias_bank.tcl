@@ -14,21 +14,20 @@ set legs {
     cmp   32 legcmp
     g1    7  leg1
     g2    14 leg2
-    g4    28 leg4
-    q     7  legq
+    g4    29 leg4
+    q     8  legq
     qt    2  legqt
     rst   8  legrst
     step  8  legstep
-    three 27 t3
-    two   27 t2
+    three 28 t3
+    two   28 t2
 }
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
-    g2q 4 leg2
+    g1q 4 leg1
+    g2h 2 leg2
     g4h 2 leg4
-    qf  4 legq
-    qh  2 legq
 }
 
 # Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source
