@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := cap_pair wlr_slice wlr_load bias_bank
 LAYOUTS := $(LEAVES) filter_core
 
-.PHONY: all netlists rtl layout typical test clean
+.PHONY: all netlists rtl layout typical test crossings clean
 
 all: netlists rtl layout
 
@@ -44,6 +44,26 @@ typical: all
 test: all
 	tclsh tests/run.tcl
 	signoff run signoff/shrellow.toml; status=$$?; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The specification's crossings, run once outside CI: slow and cold at high
+# supply, fast and hot at low supply, and each extreme of the transistors with
+# the other extreme of the passives (plain ngspice on the decks signoff wrote)
+CROSSING_BENCHES := ac codes noise ring powerup ota ota_dc
+crossings: all
+	@mkdir -p build/crossings
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/shrellow.toml $$bench --corner ss_cold --at vdd=1.32 >build/crossings/$$bench.ss_cold_1v32.log 2>&1 || status=1; \
+		signoff sim signoff/shrellow.toml $$bench --corner ff_hot --at vdd=1.08 >build/crossings/$$bench.ff_hot_1v08.log 2>&1 || status=1; \
+		signoff sim signoff/shrellow.toml $$bench --corner ss_cold --samples 0 >/dev/null 2>&1 && \
+		tclsh scripts/passive_crossing.tcl build/signoff/shrellow.sim.$$bench/spec/$$bench/ss_cold build/crossings/$$bench.ss_cap_bcs bcs bcs \
+			>build/crossings/$$bench.ss_cap_bcs.log 2>&1 || status=1; \
+		signoff sim signoff/shrellow.toml $$bench --corner ff_hot --samples 0 >/dev/null 2>&1 && \
+		tclsh scripts/passive_crossing.tcl build/signoff/shrellow.sim.$$bench/spec/$$bench/ff_hot build/crossings/$$bench.ff_cap_wcs wcs wcs \
+			>build/crossings/$$bench.ff_cap_wcs.log 2>&1 || status=1; \
+	done; \
+	grep -H "" build/crossings/*.log; \
+	exit $$status
 
 clean:
 	rm -rf build
