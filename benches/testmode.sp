@@ -11,14 +11,13 @@ bref vdd iref i=4n*(temper+273.15)/300.15
 rref vdd iref 100G
 cref vdd iref 1p
 
-* audio source: a step for the bandpass ring-down, then a 25 mVrms tone
-.param t_step=0.2m t_tone=2.2m t_code0=2.8m t_test=3m
-.csparam t_step={t_step} t_tone={t_tone} t_test={t_test}
-vin vin_mid 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step + 20u} {vdd/2 + 20m})
-vtone vin_src vin_mid sin(0 35.36m 1.4k {t_tone})
+* audio source, a 25 mVrms tone throughout
+.param t_code0=2.3m t_test=2.5m
+.csparam t_test={t_test}
+vin vin_src 0 sin({vdd/2} 35.36m 1.4k)
 rin vin_src vin 10k
 
-* code 1 for the ring-down, code 0 before test entry, clock from just before
+* code 1 while the tone charges C1 and C2, code 0 before test entry, clock from just before
 va2 a2_pin 0 0
 va1 a1_pin 0 0
 va0 a0_pin 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0 + 20n} 0)
@@ -36,9 +35,9 @@ xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-* One transient only. The co-simulated meter starts once per ngspice run, and
-* any later analysis finds it without ports, so the bandpass f0 comes from the
-* ring-down before test entry, in scripts/testcode.tcl.
+* One transient only, because the co-simulated meter starts once per ngspice
+* run. The bandpass f0 comes from benches/ac.sp, run beside it on the same
+* netlist, corner and seed by scripts/testmode.tcl.
 save v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)
 
 * stop 130 us after the first word starts, ten clock cycles and a margin
@@ -56,5 +55,5 @@ delete all
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)
-echo "$&t_step $&t_tone $&t_test" > testmode_times.txt
+echo "$&t_test" > testmode_times.txt
 .endc

@@ -1,4 +1,4 @@
-# First test-mode code, read from sdo as a tester would, against vout's own period and the bandpass f0
+# First test-mode code, read from sdo as a tester would, against vout's own period and a given bandpass f0
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -78,50 +78,6 @@ proc testcode::two_period_time {times difference from to {band 1e-3}} {
     return [expr {[tcl::mathop::+ {*}$windows] / double([llength $windows])}]
 }
 
-# Bandpass f0 from the ring-down after a step at t_start, up to t_end:
-# f0 = sqrt(fd^2 + (alpha / 2 pi)^2), fd from the zero crossings about the
-# level before the step, alpha from the decay of the extremes between them
-proc testcode::ring_f0 {times difference t_start t_end} {
-    set before {}
-    set ring_times {}
-    set ring_values {}
-    foreach time $times value $difference {
-        if {$time >= $t_start - 100e-6 && $time < $t_start} {
-            lappend before $value
-        } elseif {$time >= $t_start && $time <= $t_end} {
-            lappend ring_times $time
-            lappend ring_values $value
-        }
-    }
-    if {[llength $before] == 0 || [llength $ring_times] < 2} {
-        error "the waveform does not cover the ring-down from $t_start to $t_end s"
-    }
-    set level [expr {[tcl::mathop::+ {*}$before] / double([llength $before])}]
-    set ring_values [lmap value $ring_values {expr {$value - $level}}]
-
-    # skip the step's own edge
-    set crossings [waveform::crossings $ring_times $ring_values 0.0 both [expr {$t_start + 50e-6}]]
-    if {[llength $crossings] < 3} {
-        error "the ring-down crosses its level [llength $crossings] times, 3 are needed"
-    }
-    set count [expr {[llength $crossings] - 1}]
-    set half_period [expr {([lindex $crossings end] - [lindex $crossings 0]) / $count}]
-
-    set extremes {}
-    foreach from [lrange $crossings 0 end-1] to [lrange $crossings 1 end] {
-        set peak 0.0
-        foreach time $ring_times value $ring_values {
-            if {$time > $from && $time < $to && abs($value) > $peak} {
-                set peak [expr {abs($value)}]
-            }
-        }
-        lappend extremes $peak
-    }
-    set alpha [expr {log([lindex $extremes 0] / [lindex $extremes end]) / (($count - 1) * $half_period)}]
-    set damped [expr {1.0 / (2.0 * $half_period)}]
-    return [expr {hypot($damped, $alpha / (2 * acos(-1)))}]
-}
-
 # Mean clock period from its rising edges
 proc testcode::clock_period {times clock threshold} {
     set edges [waveform::crossings $times $clock $threshold rise]
@@ -131,19 +87,20 @@ proc testcode::clock_period {times clock threshold} {
     return [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
 }
 
-proc testcode::main {folder} {
+proc testcode::main {folder f0_bandpass} {
+    if {![string is double -strict $f0_bandpass] || [regexp -nocase {nan|inf} $f0_bandpass] || $f0_bandpass <= 0} {
+        error "the bandpass f0 '$f0_bandpass' is no frequency"
+    }
     set setup [file join $folder testmode_times.txt]
     if {![file readable $setup]} {
         error "no file $setup"
     }
     set channel [open $setup r]
-    set words [string trim [read $channel]]
+    set t_test [string trim [read $channel]]
     close $channel
-    if {[llength $words] != 3 || ![string is double -strict [lindex $words 0]]
-            || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 2]]} {
-        error "$setup: cannot read '$words'"
+    if {![string is double -strict $t_test]} {
+        error "$setup: cannot read '$t_test'"
     }
-    lassign $words t_step t_tone t_test
 
     set table [waveform::read_table [file join $folder testmode.txt] 7]
     set times [dict get $table 0]
@@ -161,7 +118,6 @@ proc testcode::main {folder} {
         error "hold never falls after test entry"
     }
     set difference [lmap out [waveform::column $table v(vout)] cm [waveform::column $table v(vcm)] {expr {$out - $cm}}]
-    set f0_bandpass [testcode::ring_f0 $times $difference $t_step $t_tone]
     set t_word [lindex [waveform::crossings $times $valid $threshold rise] 0]
     set window [testcode::two_period_time $times $difference [lindex $holds 0] $t_word]
     set period [testcode::clock_period $times $clock $threshold]
@@ -178,11 +134,11 @@ proc testcode::main {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/testcode.tcl FOLDER"
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/testcode.tcl FOLDER F0_HZ"
         exit 2
     }
-    if {[catch {testcode::main [lindex $argv 0]} message]} {
+    if {[catch {testcode::main {*}$argv} message]} {
         puts stderr "testcode: $message"
         exit 1
     }

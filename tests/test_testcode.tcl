@@ -2,22 +2,12 @@
 
 source [file join $here .. scripts testcode.tcl]
 
-# A tester's view of one run: a bandpass ring-down after a step at 0.2 ms,
-# test entry at 1.5 ms, hold, vout as a sine, and a 10-bit word on sdo
-set t_step 0.2e-3
-set t_tone 1.4e-3
+# A tester's view of one run: a tone on vout before test entry at 1.5 ms,
+# hold, vout as a sine, and a 10-bit word on sdo
 set t_test 1.5e-3
 
-# ring-down of a bandpass at f0 and Q, 5 mV at its start
-proc ring {f0 q elapsed} {
-    set omega [expr {2 * acos(-1) * $f0}]
-    set alpha [expr {$omega / (2.0 * $q)}]
-    set damped [expr {sqrt($omega ** 2 - $alpha ** 2)}]
-    return [expr {5e-3 * exp(-$alpha * $elapsed) * sin($damped * $elapsed)}]
-}
-
 proc test_run {code frequency args} {
-    set options [dict merge {step 0.5e-6 stop 5.5e-3 hold_fall 2.0e-3 word_start 4.5e-3 wiggle 0.0 f0 1400.0} $args]
+    set options [dict merge {step 0.5e-6 stop 5.5e-3 hold_fall 2.0e-3 word_start 4.5e-3 wiggle 0.0} $args]
     dict with options {}
     set period 10e-6
     set rows {}
@@ -31,8 +21,8 @@ proc test_run {code frequency args} {
         set valid [expr {$bit_index >= 0 && $bit_index < 10 ? 1.2 : 0.0}]
         set sdo [expr {$valid > 0 ? 1.2 * (($code >> (9 - $bit_index)) & 1) : 0.0}]
         set hold [expr {$time < $hold_fall ? 1.2 : 0.0}]
-        if {$time >= $::t_step && $time <= $::t_tone} {
-            set vout [expr {0.6 + [ring $f0 4.0 [expr {$time - $::t_step}]]}]
+        if {$time < $::t_test} {
+            set vout [expr {0.6 + 0.02 * sin(2 * acos(-1) * 1400.0 * $time)}]
         } elseif {$time < $hold_fall} {
             set vout 0.6
         } else {
@@ -46,8 +36,8 @@ proc test_run {code frequency args} {
     return $rows
 }
 
-proc testcode::main_output {folder} {
-    set channel [open |[list [info nameofexecutable] [file join $::here .. scripts testcode.tcl] $folder] r]
+proc testcode::main_output {folder {f0 1400.0}} {
+    set channel [open |[list [info nameofexecutable] [file join $::here .. scripts testcode.tcl] $folder $f0] r]
     set text [read $channel]
     close $channel
     return [string trim $text]
@@ -58,33 +48,13 @@ proc write_run {folder rows} {
     puts $channel "time v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)"
     foreach row $rows {puts $channel $row}
     close $channel
-    makeFile "$::t_step $::t_tone $::t_test" testmode_times.txt $folder
+    makeFile $::t_test testmode_times.txt $folder
 }
-
-test ring-f0 {a ring of 1400 Hz at Q = 4 reads 1400 Hz, not its damped 1389 Hz} -body {
-    set times {}
-    set values {}
-    for {set time 0.0} {$time <= 1.4e-3} {set time [expr {$time + 0.5e-6}]} {
-        lappend times $time
-        lappend values [expr {$time < $t_step ? 0.0 : [ring 1400.0 4.0 [expr {$time - $t_step}]]}]
-    }
-    format %.2f [testcode::ring_f0 $times $values $t_step $t_tone]
-} -result 1400.00
-
-test ring-short {a ring-down window with too few crossings fails} -body {
-    set times {}
-    set values {}
-    for {set time 0.0} {$time <= 1.4e-3} {set time [expr {$time + 0.5e-6}]} {
-        lappend times $time
-        lappend values [expr {$time < $t_step ? 0.0 : [ring 1400.0 4.0 [expr {$time - $t_step}]]}]
-    }
-    testcode::ring_f0 $times $values $t_step 0.7e-3
-} -returnCodes error -match glob -result {the ring-down crosses its level*}
 
 test code-known {a word of 143 decodes MSB first, with the window of a 1400 Hz vout} -body {
     set folder [makeDirectory code_known]
     write_run $folder [test_run 143 1400.0]
-    testcode::main $folder
+    testcode::main $folder 1400.0
 } -output "code = 143\nf0_bandpass_hz = 1400.00\ntwo_period_counts = 142.857\nf0_code_hz = 1398.60\nt_code_ms = 3.0997\ncode_err_counts = 0.143\nf0_err_pct = -0.100\n"
 
 test code-hold-wiggle {a sub-millivolt wiggle across vcm at hold release is no edge} -body {
@@ -117,31 +87,44 @@ test code-bit-order {an asymmetric word catches a reversed bit order} -body {
 
 test code-sign {a slow vout gives a negative count error and a low f0 against a faster bandpass f0} -body {
     set folder [makeDirectory code_sign]
-    write_run $folder [test_run 130 1400.0 f0 1600.0]
-    set lines [split [testcode::main_output $folder] \n]
+    write_run $folder [test_run 130 1400.0]
+    set lines [split [testcode::main_output $folder 1600.0] \n]
     list [lindex $lines 5] [lindex $lines 6]
 } -result {{code_err_counts = -12.857} {f0_err_pct = -3.846}}
 
 test code-no-word {a run with sdo_valid low throughout fails} -body {
     set folder [makeDirectory code_none]
     write_run $folder [test_run 143 1400.0 stop 4.0e-3]
-    testcode::main $folder
+    testcode::main $folder 1400.0
 } -returnCodes error -result {sdo_valid never rises}
 
 test code-no-oscillation {a vout that stops crossing vcm fails} -body {
     set folder [makeDirectory code_still]
     write_run $folder [test_run 143 300.0]
-    testcode::main $folder
+    testcode::main $folder 1400.0
 } -returnCodes error -match glob -result {vout crosses vcm*}
 
 test code-garbled {a short row fails} -body {
     set folder [makeDirectory code_garbled]
     file copy -force [file join $here cases garbled_testmode.txt] [file join $folder testmode.txt]
-    makeFile "$t_step $t_tone $t_test" testmode_times.txt $folder
-    testcode::main $folder
+    makeFile $t_test testmode_times.txt $folder
+    testcode::main $folder 1400.0
 } -returnCodes error -match glob -result {*columns where 7 were expected}
 
-test code-missing-times {a missing file of step and test times fails} -body {
-    set folder [makeDirectory code_no_f0]
-    testcode::main $folder
+test code-missing-times {a missing file of the test entry time fails} -body {
+    set folder [makeDirectory code_no_times]
+    testcode::main $folder 1400.0
 } -returnCodes error -match glob -result {no file *testmode_times.txt}
+
+test code-garbled-times {a test entry time that is no number fails} -body {
+    set folder [makeDirectory code_bad_times]
+    write_run $folder [test_run 143 1400.0]
+    makeFile "1.5e-3 2.0e-3" testmode_times.txt $folder
+    testcode::main $folder 1400.0
+} -returnCodes error -match glob -result {*cannot read*}
+
+test code-no-f0 {a bandpass f0 that is no frequency fails} -body {
+    set folder [makeDirectory code_bad_f0]
+    write_run $folder [test_run 143 1400.0]
+    lmap f0 {nan 0 -1400 ""} {catch {testcode::main $folder $f0} message; set message}
+} -output {} -match glob -result {{*no frequency} {*no frequency} {*no frequency} {*no frequency}}

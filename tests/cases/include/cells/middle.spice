@@ -1,0 +1,3 @@
+* middle level
+.include leaf.spice
+xleaf a b leaf

@@ -1,0 +1,3 @@
+Deck with a missing include
+
+.include cells/nowhere.spice
