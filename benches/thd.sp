@@ -1,4 +1,4 @@
-Shrellow distortion over input level at A = 1
+Shrellow distortion at one input level, A = 1
 
 .include ../design/shrellow.spice
 .include ../design/meter_logic_off.spice
@@ -12,8 +12,10 @@ rref vdd iref 100G
 cref vdd iref 1p
 
 * audio source
-.param amplitude=10m frequency=1.4k
-vin vin_src 0 dc {vdd/2} ac 1 sin({vdd/2} {amplitude} {frequency})
+* amplitude and frequency are set for each level by scripts/thd.tcl, which
+* takes the frequency from benches/ac.sp on the same netlist
+.csparam t_stop={6m + 4 / frequency}
+vin vin_src 0 sin({vdd/2} {amplitude} {frequency})
 rin vin_src vin 10k
 
 * gain word 1, bandpass mode
@@ -34,30 +36,9 @@ xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-ac dec 200 300 6k
-meas ac gain max vm(vout)
-let edge = gain / sqrt(2)
-meas ac f_low when vm(vout)=$&edge rise=1
-meas ac f_high when vm(vout)=$&edge fall=1
-let f0_hz = sqrt(f_low * f_high)
-print f0_hz
-set frequency = "$&f0_hz"
-let t_stop = 6m + 4 / f0_hz
-set t_stop = "$&t_stop"
-destroy all
-
-* one transient a level, the last four periods go to scripts/thd.tcl
-echo "# level_mvrms frequency_hz file" > thd_levels.txt
-foreach level 10 20 25 30 40 50 60 80
-  let amplitude = $level * sqrt(2) * 1m
-  alterparam amplitude = $&amplitude
-  alterparam frequency = $frequency
-  reset
-  save v(vout)
-  tran 2u $t_stop 0 2u
-  set wr_singlescale
-  wrdata thd_$level v(vout)
-  echo "$level $frequency thd_$level" >> thd_levels.txt
-  destroy all
-end
+* settle for 6 ms, then the four periods that scripts/thd.tcl reads
+save v(vout)
+tran 2u $&t_stop 0 2u
+set wr_singlescale
+wrdata thd_wave v(vout)
 .endc

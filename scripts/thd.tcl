@@ -1,6 +1,7 @@
 # Distortion of the thd bench's transients and the largest input within the THD bound
 
 source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval thd {}
 
@@ -63,6 +64,28 @@ proc thd::largest_level {levels percents bound} {
     return [list $last_level above_range]
 }
 
+# Raises the level from first by ratio until THD passes bound, running at most
+# count levels. simulate is a command prefix that takes a level in mVrms and
+# returns THD in percent. Returns {levels percents}.
+proc thd::search {simulate first ratio count bound} {
+    if {$first <= 0 || $ratio <= 1 || $count < 1} {
+        error "a search needs a first level above 0, a ratio above 1 and a count of 1 or more"
+    }
+    set levels {}
+    set percents {}
+    for {set index 0} {$index < $count} {incr index} {
+        set level [format %.3f [expr {$first * $ratio ** $index}]]
+        set percent [{*}$simulate $level]
+        if {![string is double -strict $percent] || $percent < 0 || [regexp -nocase {nan|inf} $percent]} {
+            error "THD at $level mVrms reads '$percent'"
+        }
+        lappend levels $level
+        lappend percents $percent
+        if {$percent > $bound} break
+    }
+    return [list $levels $percents]
+}
+
 proc thd::main {folder} {
     set list_file [file join $folder thd_levels.txt]
     if {![file readable $list_file]} {
@@ -94,12 +117,50 @@ proc thd::main {folder} {
     puts [format "vin_max_mvrms = %.3f" $level]
 }
 
+# One transient of benches/thd.sp at a level, its waveform listed in thd_levels.txt
+proc thd::simulate {folder header netlist frequency level} {
+    variable runs
+    set index [incr runs]
+    set list_file [file join $folder thd_levels.txt]
+    set amplitude [expr {$level * sqrt(2) * 1e-3}]
+    set deck [spice::compose [file join $spice::root benches thd.sp] $header $netlist $folder \
+        [list ".param amplitude=$amplitude frequency=$frequency"]]
+    spice::run $folder thd_$index $deck
+    file rename -force [file join $folder thd_wave] [file join $folder thd_$index.txt]
+
+    set channel [open $list_file a]
+    puts $channel "$level $frequency thd_$index.txt"
+    close $channel
+    set table [waveform::read_table [file join $folder thd_$index.txt] 2]
+    return [thd::percent [dict get $table 0] [dict get $table 1] $frequency]
+}
+
+# Command bench thd: f0 from benches/ac.sp, then levels from 10 mVrms up in
+# steps of 3 dB. The eleventh and last level, 320 mVrms, swings vin 450 mV
+# about vcm, which at 1.08 V leaves under 100 mV to either rail.
+proc thd::command {} {
+    variable runs 0
+    lassign [spice::environment] folder header netlist
+    set log [spice::run $folder ac [spice::compose [file join $spice::root benches ac.sp] $header $netlist $folder]]
+    set frequency [spice::value $log f0_hz]
+
+    set channel [open [file join $folder thd_levels.txt] w]
+    puts $channel "# level_mvrms frequency_hz file"
+    close $channel
+    set count 11
+    lassign [thd::search [list thd::simulate $folder $header $netlist $frequency] 10.0 [expr {sqrt(2)}] $count 2.0] levels percents
+
+    thd::main $folder
+    puts "levels_run = [llength $levels]"
+    puts "vin_max_lower_bound = [expr {[lindex $percents end] <= 2.0}]"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/thd.tcl FOLDER"
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh scripts/thd.tcl \[FOLDER\]"
         exit 2
     }
-    if {[catch {thd::main [lindex $argv 0]} message]} {
+    if {[catch {if {[llength $argv] == 1} {thd::main [lindex $argv 0]} else {thd::command}} message]} {
         puts stderr "thd: $message"
         exit 1
     }
