@@ -2,7 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl typical test clean
+MISMATCH_CORNERS := tt ff_hot
+MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
+JOBS := 3
+
+.PHONY: all netlists rtl typical test testmode-mismatch clean
 
 all: netlists rtl
 
@@ -26,6 +30,20 @@ typical: all
 test: all
 	tclsh tests/run.tcl
 	signoff run signoff/shrellow.toml; status=$$?; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# testmode over 10 mismatch samples (seeds 1 to 10) and the nominal run, each corner
+testmode-mismatch: all
+	@mkdir -p build/testmode_mismatch
+	status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim signoff/shrellow.toml testmode --corner $$corner --samples 10 -j $(JOBS) \
+			--out build/testmode_mismatch/$$corner >build/testmode_mismatch/$$corner.log 2>&1 || status=1; \
+		cat build/testmode_mismatch/$$corner.log; \
+	done; \
+	tclsh scripts/sample_table.tcl $(MISMATCH_FIGURES) \
+		$(MISMATCH_CORNERS:%=build/testmode_mismatch/%/spec/testmode) >build/testmode_mismatch.md || status=1; \
+	cat build/testmode_mismatch.md; \
+	exit $$status
 
 clean:
 	rm -rf build
