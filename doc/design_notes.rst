@@ -117,9 +117,11 @@ The meter runs once per ngspice run
    fifth analysis. The benches that stay in bandpass mode now include
    meter_logic_off.spice, the meter with its rail off, whose outputs follow
    the dead rail. The testmode and channel benches keep the co-simulated
-   meter and run one transient each. The testmode bench takes the bandpass
-   f0 from a ring-down before test entry, f0 = sqrt(fd² + (α/2π)²), and the
-   channel bench drives its tone at the nominal 1.4 kHz.
+   meter and run one transient each. The channel bench drives its tone at
+   the nominal 1.4 kHz. The testmode bench is a command bench
+   (scripts/testmode.tcl) that runs benches/ac.sp and then its own transient
+   as two ngspice runs on signoff's header and netlist, so both see the same
+   corner and mismatch seed.
 
 ``stop when`` outlives its transient
    The testmode bench stops 130 µs after the first word starts, with
@@ -136,12 +138,30 @@ Hold release taken for an edge
    every two-period window between hold and the word.
 
 Bandpass f0 read from the ring-down
-   The testmode bench can run only one analysis, so its bandpass f0 comes
-   from the ring-down after a 20 mV step before test entry, not from the ac
-   analysis that the f0 row uses. The ring-down reads lower: 1401.6 Hz
+   While the testmode bench could run only one analysis, it took the
+   bandpass f0 from the ring-down after a 20 mV step before test entry. The
+   ring-down read lower than the ac analysis that the f0 row uses: 1401.6 Hz
    against 1406.9 Hz at tt, 1220.9 Hz against 1225.2 Hz at ss_cold and
-   1947.6 Hz against 1961.8 Hz at ff_hot (plain ngspice runs of the testmode
-   bench, and signoff sim of the ac bench). Against the ac f0 the code_vs_f0
-   figures would be −1.28 %, −1.66 % and −2.91 % in place of −0.91 %, −1.32 %
-   and −2.20 %, so the row is met either way, with 0.09 points left at
-   ff_hot. The cause of the difference is not found yet.
+   1947.6 Hz against 1961.8 Hz at ff_hot. Its cause was not found. The bench
+   now compares the code with the ac f0 of the same netlist, corner and seed,
+   and code_vs_f0 at tt moved from −0.91 % to −1.28 % (signoff sim of the
+   testmode bench at tt). A seed gives the same mismatch draw in both runs:
+   at tt, sample 3, benches/ac.sp gives f0 = 1413.6335 Hz, and the test-mode
+   netlist with the same ac analysis gives 1413.6330 Hz (plain ngspice on
+   the header that signoff writes for that sample).
+
+THD list stopped at 80 mVrms
+   The thd bench ran a fixed list of levels up to 80 mVrms, where THD at tt
+   was 0.87 %, so vin_max_mvrms was only a lower bound. The bench now raises
+   the level until THD passes 2 %. At tt THD is 1.40 % at 160 mVrms and
+   2.19 % at 226 mVrms, which gives 210.6 mVrms (signoff sim of the thd bench
+   at tt).
+
+Ten mismatch samples of test mode
+   ``make testmode-mismatch`` at tt (seeds 1 to 10) gives f0_err_pct from
+   −4.68 % to −0.79 %, with a mean of −1.72 % and a sigma of 1.11 %, and
+   code_err_counts from −1.42 to +1.19. Sample 7 is outside ±3 %. Its
+   two-period time of 142.8 counts puts the oscillation 3.9 % below its ac f0
+   of 1457.0 Hz, where the nominal circuit runs 2.0 % below, and its code of
+   144 reads another 0.8 % low. The cause is not found yet, and ff_hot has
+   not been run.

@@ -48,20 +48,22 @@ leave saturation hot (doc/design_notes.rst).
 | f0 | 1050 to 1750 Hz | 1406.9 Hz | ac |
 | Q, 30 mismatch samples | 3.2 to 4.8 | 3.61 to 4.50 | ac |
 | Output noise over midband gain, A = 6 | ≤ 80 µVrms | 49.4 µVrms | noise |
-| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | ≥ 80 mVrms (0.87 % at 80, the largest level run) | thd |
+| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 210.6 mVrms (1.40 % at 160, 2.19 % at 226) | thd |
 | Power at A = 6 | ≤ 200 nW | 141.8 nW | power |
 | Largest gain error, codes 1 to 6, whole channel with its logic | ≤ 10 % | 5.83 % | channel |
 | Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.079 % | codes |
 | Q from the step response, A = 1 | 3.2 to 4.8 | 4.00 | ring |
 | Settling of vout after a supply ramp | ≤ 10 ms | 5.65 ms | powerup |
 | Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 402 mV | ota_dc |
-| First test code after test entry | ≤ 6 ms | 3.59 ms | testmode |
-| Code against vout's two-period time | ±2 counts | −1.1 counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | −0.91 % | testmode |
+| First test code after test entry | ≤ 6 ms | 2.87 ms | testmode |
+| Code against vout's two-period time | ±2 counts | −1.06 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | −1.28 % | testmode |
 
-The testmode bench takes its bandpass f0 from a ring-down before test entry,
-which reads 0.4 % below the ac bench's f0 at tt and 0.7 % below at ff_hot
-(doc/design_notes.rst).
+The testmode bench compares the code with the f0 that benches/ac.sp gives on
+the same netlist, corner and mismatch seed. The thd bench raises the input
+from 10 mVrms in steps of 3 dB until THD passes 2 %, at most eleven levels,
+and interpolates between the last two. If THD stays within 2 % up to the last
+level, it prints that level with vin_max_lower_bound = 1.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
@@ -89,12 +91,16 @@ the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
 open item is on the pending list.
 
 ```
-make typical    # netlists, RTL, and one typical run of the whole channel
-make test       # unit tests, then signoff run, whole, and the pending list
+make typical             # netlists, RTL, and one typical run of the whole channel
+make test                # unit tests, then signoff run, whole, and the pending list
+make testmode-mismatch   # testmode over 10 mismatch samples at tt and ff_hot
 ```
 
 `make` alone netlists the leaf cells into build/xschem and compiles the meter
 RTL for ngspice's d_cosim. CI (.ci/run) runs `make test` from a clean tree.
+`make testmode-mismatch` is not part of CI. It runs 11 testmode runs a corner
+(the nominal one and seeds 1 to 10), three at a time, and writes their figures
+to build/testmode_mismatch.md. `MISMATCH_CORNERS=tt` limits it to one corner.
 
 ## Layout plan
 
@@ -113,7 +119,7 @@ this is drawn yet (signoff/pending, core_layout).
 | design/ | leaf cells (xschem), biquad.spice, shrellow.spice, the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each bench of the sign-off |
-| scripts/ | Tcl that computes THD and decodes the test code from bench output |
+| scripts/ | Tcl for the command benches (testmode, thd), THD, the test-code decoder and the table of mismatch runs |
 | tests/ | tests of those scripts, with their inputs in tests/cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
