@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
+CELLS := wlr_ota bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power lag_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MISMATCH_CORNERS := tt ff_hot

@@ -19,6 +19,9 @@ xgm4 g4p g4n vout t4 vcn vcp vdd vss wlr_ota
 * integrating capacitors
 xcap vout v1 vss cap_pair
 
+* lag trim, taken off vout in test mode
+xtrim vout test vdd vss lag_trim
+
 * start-up hold for test mode
 xhold vout v1 vcm hold vdd vss hold_sw
 
