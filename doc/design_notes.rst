@@ -105,6 +105,58 @@ Gain steps short at ff_hot
    so it needs a change to the plan and a review of it. The ota_dc bench shows
    211 mV of input-stack headroom at ss_cold to spend on it.
 
+Test oscillation below the bandpass f0
+   The oscillation of test mode runs below the ac f0 of the same corner,
+   2.0 % at tt and 3.4 % at ff_hot from vout's two-period time, about twice
+   the φ4/Q that the plan expects from the reversed Gm4, and more when hot.
+   lag_trim hangs a cap_cmim of 11.5 by 11.5 µm (0.20 pF) on vout through a
+   minimum transmission gate that test opens. It lowers the ac f0 by 0.88 %
+   at both corners and leaves the oscillation and the code as they were
+   (signoff sim of the testmode bench with and without the cell, before the
+   core is drawn):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - ac f0 without
+        - ac f0 with
+        - code_vs_f0 without
+        - code_vs_f0 with
+      * - tt
+        - 144
+        - 1406.9 Hz
+        - 1394.5 Hz
+        - −1.28 %
+        - −0.40 %
+      * - ff_hot
+        - 105
+        - 1961.8 Hz
+        - 1944.5 Hz
+        - −2.91 %
+        - −2.04 %
+
+   Because the lag differs between tt and ff_hot, no one capacitor cancels
+   it at both. The cell is to be sized again on the extracted core. Note
+   that the extra capacitance on C1 also raises Q by 1 %, so over 30
+   samples Q now reaches 3.203 at ff_hot and 4.796 at ss_cold, both within
+   3.2 to 4.8 by less than 0.01 (signoff sim of the ac bench).
+
+First code one period late
+   hyst_comp powers up as test rises, before hold has tied vout to vcm, and
+   takes the sign of vout − vcm at that moment. vout then sits at vcm inside
+   the ±3 mV hysteresis, so the comparator keeps that state through hold.
+   When it is high, the kick after hold gives no rising edge, the meter
+   ignores the next one, and the first code comes one oscillation period
+   later with the same value. At tt the earlier testmode bench, which entered
+   test mode after a ring-down, left cmp high and gave t_code_ms = 3.59 ms.
+   The present one leaves it low and gives 2.87 ms (both runs repeated with
+   v(xdut.cmp) saved). Over 10 mismatch samples at tt, t_code_ms is 2.81 to
+   2.90 ms in six samples and 3.58 to 3.66 ms in four. The bench does not
+   choose the comparator's state, so its t_code_ms is the worst case only
+   by chance. Holding cmp low during hold would remove the dependence.
+
 Benches and co-simulation
 -------------------------
 
@@ -145,7 +197,7 @@ Bandpass f0 read from the ring-down
    1947.6 Hz against 1961.8 Hz at ff_hot. Its cause was not found. The bench
    now compares the code with the ac f0 of the same netlist, corner and seed,
    and code_vs_f0 at tt moved from −0.91 % to −1.28 % (signoff sim of the
-   testmode bench at tt). A seed gives the same mismatch draw in both runs:
+   testmode bench at tt, before lag_trim was added). A seed gives the same mismatch draw in both runs:
    at tt, sample 3, benches/ac.sp gives f0 = 1413.6335 Hz, and the test-mode
    netlist with the same ac analysis gives 1413.6330 Hz (plain ngspice on
    the header that signoff writes for that sample).
@@ -155,10 +207,12 @@ THD list stopped at 80 mVrms
    was 0.87 %, so vin_max_mvrms was only a lower bound. The bench now raises
    the level until THD passes 2 %. At tt THD is 1.40 % at 160 mVrms and
    2.19 % at 226 mVrms, which gives 210.6 mVrms (signoff sim of the thd bench
-   at tt).
+   at tt, before lag_trim was added). At ff_hot the bench gives 147.7 mVrms
+   and at ss_cold 215.4 mVrms.
 
 Ten mismatch samples of test mode
-   ``make testmode-mismatch`` at tt (seeds 1 to 10) gives f0_err_pct from
+   ``make testmode-mismatch`` at tt (seeds 1 to 10, before lag_trim was
+   added) gives f0_err_pct from
    −4.68 % to −0.79 %, with a mean of −1.72 % and a sigma of 1.11 %, and
    code_err_counts from −1.42 to +1.19. Sample 7 is outside ±3 %. Its
    two-period time of 142.8 counts puts the oscillation 3.9 % below its ac f0

@@ -19,6 +19,7 @@ cycles over two oscillation periods.
                                +--> Gm2 ---------^
                    swap --> Gm4 (loss, reversed in test mode)
                    hold_sw ties vout and v1 to vcm while hold is high
+                   lag_trim hangs 0.2 pF on vout except in test mode
 ```
 
 The loop is the two-integrator bandpass: Gm1 drives C1, Gm2 integrates vout
@@ -39,31 +40,34 @@ is drawn yet. CI judges every row at tt, ss_cold (1.08 V, 0 C) and ff_hot
 figures to build/signoff/shrellow/report.json.
 
 At the corners the channel is not yet within every limit. In
-`signoff sim signoff/shrellow.toml ac --corner ff_hot` f0 is 1.96 kHz and one
-of 30 mismatch samples has Q = 3.17, because the OTAs' degeneration diodes
-leave saturation hot (doc/design_notes.rst).
+`signoff sim signoff/shrellow.toml ac --corner ff_hot` f0 is 1.94 kHz and the
+lowest Q of 30 mismatch samples is 3.203, because the OTAs' degeneration
+diodes leave saturation hot (doc/design_notes.rst).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| f0 | 1050 to 1750 Hz | 1406.9 Hz | ac |
-| Q, 30 mismatch samples | 3.2 to 4.8 | 3.61 to 4.50 | ac |
-| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 49.4 µVrms | noise |
-| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 210.6 mVrms (1.40 % at 160, 2.19 % at 226) | thd |
+| f0 | 1050 to 1750 Hz | 1394.5 Hz | ac |
+| Q, 30 mismatch samples | 3.2 to 4.8 | 3.65 to 4.54 | ac |
+| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 49.1 µVrms | noise |
+| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 212.5 mVrms (1.39 % at 160, 2.16 % at 226) | thd |
 | Power at A = 6 | ≤ 200 nW | 141.8 nW | power |
 | Largest gain error, codes 1 to 6, whole channel with its logic | ≤ 10 % | 5.83 % | channel |
-| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.079 % | codes |
-| Q from the step response, A = 1 | 3.2 to 4.8 | 4.00 | ring |
-| Settling of vout after a supply ramp | ≤ 10 ms | 5.65 ms | powerup |
+| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.062 % | codes |
+| Q from the step response, A = 1 | 3.2 to 4.8 | 4.04 | ring |
+| Settling of vout after a supply ramp | ≤ 10 ms | 5.70 ms | powerup |
 | Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 402 mV | ota_dc |
 | First test code after test entry | ≤ 6 ms | 2.87 ms | testmode |
-| Code against vout's two-period time | ±2 counts | −1.06 counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | −1.28 % | testmode |
+| Code against vout's two-period time | ±2 counts | −1.07 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | −0.40 % | testmode |
 
 The testmode bench compares the code with the f0 that benches/ac.sp gives on
 the same netlist, corner and mismatch seed. The thd bench raises the input
 from 10 mVrms in steps of 3 dB until THD passes 2 %, at most eleven levels,
 and interpolates between the last two. If THD stays within 2 % up to the last
-level, it prints that level with vin_max_lower_bound = 1.
+level, it prints that level with vin_max_lower_bound = 1. The lag_trim cell
+takes about 0.2 pF off vout in test mode, which cancels part of the lag
+that makes the test oscillation run below the bandpass f0
+(doc/design_notes.rst).
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
