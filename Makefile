@@ -1,11 +1,15 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
+CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power lag_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := cap_pair wlr_slice wlr_load bias_bank
 LAYOUTS := $(LEAVES) filter_core
 
-.PHONY: all netlists rtl layout typical test crossings clean
+MISMATCH_CORNERS := tt ff_hot
+MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
+JOBS := 3
+
+.PHONY: all netlists rtl layout typical test crossings testmode-mismatch clean
 
 all: netlists rtl layout
 
@@ -63,6 +67,20 @@ crossings: all
 			>build/crossings/$$bench.ff_cap_wcs.log 2>&1 || status=1; \
 	done; \
 	grep -H "" build/crossings/*.log; \
+	exit $$status
+
+# testmode over 10 mismatch samples (seeds 1 to 10) and the nominal run, each corner
+testmode-mismatch: all
+	@mkdir -p build/testmode_mismatch
+	status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim signoff/shrellow.toml testmode --corner $$corner --samples 10 -j $(JOBS) \
+			--out build/testmode_mismatch/$$corner >build/testmode_mismatch/$$corner.log 2>&1 || status=1; \
+		cat build/testmode_mismatch/$$corner.log; \
+	done; \
+	tclsh scripts/sample_table.tcl $(MISMATCH_FIGURES) \
+		$(MISMATCH_CORNERS:%=build/testmode_mismatch/%/spec/testmode) >build/testmode_mismatch.md || status=1; \
+	cat build/testmode_mismatch.md; \
 	exit $$status
 
 clean:

@@ -10,6 +10,9 @@ xswap vcm vout g4p g4n test vdd vss swap
 
 xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd vss filter_core
 
+* lag trim, taken off vout in test mode
+xtrim vout test vdd vss lag_trim
+
 * start-up hold for test mode
 xhold vout v1 vcm hold vdd vss hold_sw
 
