@@ -1,3 +1,4 @@
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -5,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := cap_pair wlr_slice wlr_load bias_bank
 LAYOUTS := $(LEAVES) filter_core
 
-.PHONY: all netlists rtl layout typical test clean
+.PHONY: all netlists rtl layout layout-png typical test clean
 
 all: netlists rtl layout
 
@@ -37,6 +38,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+layout-png: doc/filter_core_layout.png
+
+doc/filter_core_layout.png: build/layout/filter_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 typical: all
 	signoff sim signoff/shrellow.toml channel --corner tt
