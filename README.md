@@ -113,7 +113,7 @@ this is drawn yet (signoff/pending, core_layout).
 | design/ | leaf cells (xschem), biquad.spice, shrellow.spice, the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each bench of the sign-off |
-| scripts/ | Tcl that computes THD and decodes the test code from bench output |
-| tests/ | tests of those scripts, with their inputs in tests/cases |
+| scripts/ | Tcl that computes THD and decodes the test code from bench output, and the Python that draws the layout picture |
+| tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and a picture of the filter core layout (`make layout-png`) |
