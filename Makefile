@@ -1,3 +1,4 @@
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power lag_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -9,7 +10,7 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl layout typical test crossings testmode-mismatch clean
+.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png clean
 
 all: netlists rtl layout
 
@@ -41,6 +42,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+layout-png: doc/filter_core_layout.png
+
+doc/filter_core_layout.png: build/layout/filter_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 typical: all
 	signoff sim signoff/shrellow.toml channel --corner tt
