@@ -212,10 +212,13 @@ THD list stopped at 80 mVrms
 
 Ten mismatch samples of test mode
    ``make testmode-mismatch`` at tt (seeds 1 to 10, before lag_trim was
-   added) gives f0_err_pct from
-   −4.68 % to −0.79 %, with a mean of −1.72 % and a sigma of 1.11 %, and
-   code_err_counts from −1.42 to +1.19. Sample 7 is outside ±3 %. Its
-   two-period time of 142.8 counts puts the oscillation 3.9 % below its ac f0
-   of 1457.0 Hz, where the nominal circuit runs 2.0 % below, and its code of
-   144 reads another 0.8 % low. The cause is not found yet, and ff_hot has
-   not been run.
+   added) gives f0_err_pct from −4.68 % to −0.79 %, with a mean of −1.72 %
+   and a sigma of 1.11 %, and code_err_counts from −1.42 to +1.19. Sample 7
+   is outside ±3 %. Its two-period time of 142.8 counts puts the oscillation
+   3.9 % below its ac f0 of 1457.0 Hz, where the nominal circuit runs 2.0 %
+   below, and its code of 144 reads another 0.8 % low. At ff_hot, with
+   lag_trim in place, the same run gives −4.38 % to −1.45 %, with a mean of
+   −2.88 % and a sigma of 1.03 %, and samples 2, 5, 7 and 8 are outside
+   ±3 %. With a sigma of about 1 % at both corners, cancelling the nominal
+   lag alone does not meet the row. The cause of the spread is not found
+   yet.

@@ -26,7 +26,7 @@ The last column says whether that run has been made on the current design.
        code averaged over a rising-edge and a falling-edge window.
      - testmode rows at every corner; a testmode run over 10 mismatch samples
      - testmode rows: yes, every corner, met on the schematic; the 10-sample
-       run: at tt only, where sample 7 reads f0 4.68 % low (pending)
+       run: yes, at tt and ff_hot, unmet in 1 and 4 of 10 samples (pending)
    * - DR2
      - Test entered at code 6 reads f0 3.9 % low from tanh compression; code 0
        gives no kick; a tone on vin or an earlier oscillation leaves C1 and C2
