@@ -48,7 +48,19 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=legq}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {IQ of 8 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
+T {IQ of 8.375 units, sets the Q of 4.0 at tt} 1040 55 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1040 0 0 {name=Mqf[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 1 {name=l1101 sig_type=std_logic lab=legq,qf1,qf2,qf3}
+C {lab_pin.sym} 1060 1040 0 0 {name=l1102 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1100 1070 0 1 {name=l1103 sig_type=std_logic lab=qf1,qf2,qf3,vss}
+C {lab_pin.sym} 1100 1040 0 1 {name=l1104 sig_type=std_logic lab=vss}
+T {four in series, a quarter unit} 1040 1095 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1300 0 0 {name=Mqe[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1270 0 1 {name=l1105 sig_type=std_logic lab=legq,qe1,qe2,qe3,qe4,qe5,qe6,qe7}
+C {lab_pin.sym} 1060 1300 0 0 {name=l1106 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1100 1330 0 1 {name=l1107 sig_type=std_logic lab=qe1,qe2,qe3,qe4,qe5,qe6,qe7,vss}
+C {lab_pin.sym} 1100 1300 0 1 {name=l1108 sig_type=std_logic lab=vss}
+T {eight in series, an eighth unit} 1040 1355 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Sq l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 1 {name=l17 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 1060 260 0 0 {name=l18 sig_type=std_logic lab=testb}
@@ -73,14 +85,14 @@ C {lab_pin.sym} 1640 -30 0 1 {name=l29 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 1600 0 0 0 {name=l30 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {Gm1 unit of 7.25 units, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
+T {Gm1 unit of 7.625 units, X/Q rather than IQ} 1580 55 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 520 0 0 {name=S1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 490 0 1 {name=l37 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} 1600 520 0 0 {name=l38 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1640 550 0 1 {name=l39 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 1640 520 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 575 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 780 0 0 {name=Mg2[13:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 780 0 0 {name=Mg2[14:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 750 0 1 {name=l41 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1600 780 0 0 {name=l42 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 810 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -92,36 +104,36 @@ C {lab_pin.sym} 1600 1300 0 0 {name=l50 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 1640 1330 0 1 {name=l51 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1640 1300 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 1355 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1560 0 0 {name=Mg4[28:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1560 0 0 {name=Mg4[30:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 1530 0 1 {name=l53 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 1600 1560 0 0 {name=l54 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1640 1590 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1560 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {four Gm1 units} 1580 1615 0 0 0.20 0.20 {}
+T {four Gm1 units and 1.7 % more, for the load compression at high codes} 1580 1615 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1820 0 0 {name=S4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 1790 0 1 {name=l57 sig_type=std_logic lab=t1c}
 C {lab_pin.sym} 1600 1820 0 0 {name=l58 sig_type=std_logic lab=en4}
 C {lab_pin.sym} 1640 1850 0 1 {name=l59 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 1640 1820 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {minimum length thick-oxide switch, pA off hot} 1580 1875 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2080 0 0 {name=Mg1q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 2050 0 1 {name=l1001 sig_type=std_logic lab=leg1,quarter1,quarter2,quarter3}
-C {lab_pin.sym} 1600 2080 0 0 {name=l1002 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1640 2110 0 1 {name=l1003 sig_type=std_logic lab=quarter1,quarter2,quarter3,vss}
-C {lab_pin.sym} 1640 2080 0 1 {name=l1004 sig_type=std_logic lab=vss}
-T {four in series, a quarter unit} 1580 2135 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2340 0 0 {name=Mg2h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 2310 0 1 {name=l1005 sig_type=std_logic lab=leg2,half2}
-C {lab_pin.sym} 1600 2340 0 0 {name=l1006 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1640 2370 0 1 {name=l1007 sig_type=std_logic lab=half2,vss}
-C {lab_pin.sym} 1640 2340 0 1 {name=l1008 sig_type=std_logic lab=vss}
-T {two in series, a half unit} 1580 2395 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2600 0 0 {name=Mg4h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 2570 0 1 {name=l1009 sig_type=std_logic lab=leg4,half4}
-C {lab_pin.sym} 1600 2600 0 0 {name=l1010 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1640 2630 0 1 {name=l1011 sig_type=std_logic lab=half4,vss}
-C {lab_pin.sym} 1640 2600 0 1 {name=l1012 sig_type=std_logic lab=vss}
-T {two in series; the 4 leg is 1.7 % long to make up the load's compression} 1580 2655 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2080 0 0 {name=Mg1h[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2050 0 1 {name=l1201 sig_type=std_logic lab=leg1,half1}
+C {lab_pin.sym} 1600 2080 0 0 {name=l1202 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2110 0 1 {name=l1203 sig_type=std_logic lab=half1,vss}
+C {lab_pin.sym} 1640 2080 0 1 {name=l1204 sig_type=std_logic lab=vss}
+T {two in series, a half unit} 1580 2135 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2340 0 0 {name=Mg1e[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2310 0 1 {name=l1205 sig_type=std_logic lab=leg1,eighth1,eighth2,eighth3,eighth4,eighth5,eighth6,eighth7}
+C {lab_pin.sym} 1600 2340 0 0 {name=l1206 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2370 0 1 {name=l1207 sig_type=std_logic lab=eighth1,eighth2,eighth3,eighth4,eighth5,eighth6,eighth7,vss}
+C {lab_pin.sym} 1640 2340 0 1 {name=l1208 sig_type=std_logic lab=vss}
+T {eight in series, an eighth unit} 1580 2395 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 2600 0 0 {name=Mg2q[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 2570 0 1 {name=l1209 sig_type=std_logic lab=leg2,quarter4,quarter5,quarter6}
+C {lab_pin.sym} 1600 2600 0 0 {name=l1210 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1640 2630 0 1 {name=l1211 sig_type=std_logic lab=quarter4,quarter5,quarter6,vss}
+C {lab_pin.sym} 1640 2600 0 1 {name=l1212 sig_type=std_logic lab=vss}
+T {four in series, a quarter unit} 1580 2655 0 0 0.20 0.20 {}
 T {test legs} 2100 -160 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=Mcmp[31:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l61 sig_type=std_logic lab=legcmp}

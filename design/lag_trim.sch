@@ -32,8 +32,8 @@ C {lab_pin.sym} 320 130 0 0 {name=l17 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 280 100 0 1 {name=l18 sig_type=std_logic lab=test}
 C {lab_pin.sym} 320 70 0 0 {name=l19 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 320 100 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {trim capacitor, about 0.2 pF} 600 -100 0 0 0.2 0.2 {}
+T {trim capacitor, about 0.87 pF, sized on the extracted core} 600 -100 0 0 0.2 0.2 {}
 T {leaves vout in test mode to cancel the lag of the reversed Gm4} 600 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ct w=11.5u l=11.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Ct w=24u l=24u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 600 30 0 0 {name=l22 sig_type=std_logic lab=vss}

@@ -13,8 +13,8 @@ set legs {
     bias  8  vcp
     cmp   32 legcmp
     g1    7  leg1
-    g2    14 leg2
-    g4    29 leg4
+    g2    15 leg2
+    g4    31 leg4
     q     8  legq
     qt    2  legqt
     rst   8  legrst
@@ -25,9 +25,11 @@ set legs {
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
-    g1q 4 leg1
-    g2h 2 leg2
-    g4h 2 leg4
+    g1h 2 leg1
+    g1e 8 leg1
+    g2q 4 leg2
+    qf  4 legq
+    qe  8 legq
 }
 
 # Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source
@@ -73,8 +75,8 @@ set periphery {
 set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss}
 
 set columns 4
-set rows 48
-set chain_rows 6
+set rows 54
+set chain_rows 14
 set pitch 2.5
 
 # Parallel legs take point-symmetric pairs of slots in proportion to their
@@ -143,6 +145,10 @@ foreach {name count drain} $legs {
         lappend odd $drain
     }
 }
+# an odd count of odd legs leaves the last one's mirror slot a dummy
+if {[llength $odd] % 2} {
+    lappend odd ""
+}
 set spare [expr {[llength $halves] - [llength $odd] / 2}]
 foreach {name count drain} $legs {
     incr spare [expr {-$pairs($name)}]
@@ -176,7 +182,9 @@ foreach {first second} $odd {
     set place [lindex $halves $next]
     incr next
     take $place $first
-    take [mirror $place] $second
+    if {$second ne ""} {
+        take [mirror $place] $second
+    }
 }
 
 # Columns

@@ -109,8 +109,9 @@ proc split::main {run_folder out_folder seeds jobs} {
         for {set seed 1} {$seed <= $seeds} {incr seed} {
             set folder [file join $out_folder $block seed_$seed]
             file mkdir $folder
-            write_file [file join $folder cells.spice] $cells
-            set text [deck_for_block $deck $pattern]
+            # filter_core is a listed cell, so it sits among the cells
+            write_file [file join $folder cells.spice] [deck_for_block $cells $pattern]
+            set text $deck
             regsub -line {^\.option seed=\d+} $text ".option seed=$seed" text
             write_file [file join $folder run.sp] $text
             file copy -force $init $folder
