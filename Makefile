@@ -53,7 +53,12 @@ typical: all
 
 test: all
 	tclsh tests/run.tcl
-	signoff run signoff/shrellow.toml; status=$$?; echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # The specification's crossings, run once outside CI: slow and cold at high
 # supply, fast and hot at low supply, and each extreme of the transistors with

@@ -105,6 +105,153 @@ Gain steps short at ff_hot
    so it needs a change to the plan and a review of it. The ota_dc bench shows
    211 mV of input-stack headroom at ss_cold to spend on it.
 
+Saturated degeneration (fix of the two entries above)
+   After the second review the OTA was split into an input slice (wlr_slice)
+   and a shared load (wlr_load). The degeneration diodes are 1/20 µm and the
+   bump diode 0.5/20 µm, all thin oxide, and every OTA runs its slices at
+   about one current density: Gm4 one slice, Gm2 and Gm3 four, Gm1 one, two
+   and four on the word's legs into one load. The input pair is 20/2.5 µm
+   (two fingers) and the bump devices are 2 × 5/2.5 µm, which brings VL from
+   181 mV to 142 mV at tt. The ota bench (Gm4 on its bank leg, schematic,
+   signoff sim at each case) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Gm·UT/I
+        - diode VDS
+        - φg
+      * - tt
+        - 0.1866
+        - 6.5 UT
+        - 0.027 rad
+      * - ss_cold
+        - 0.1874
+        - 8.7 UT
+        - 0.027 rad
+      * - ff_hot
+        - 0.1865
+        - 4.1 UT
+        - 0.028 rad
+      * - ff, 70 C, 1.08 V
+        - 0.1847
+        - 3.7 UT
+        - 0.028 rad
+      * - ss, 0 C, 1.32 V
+        - 0.1906
+        - 9.2 UT
+        - 0.026 rad
+
+   Gm/I stays within −1.0 % and +2.2 % of tt. A single slice at the 28 nA of
+   the old code-6 tail loses 10 % of Gm/I, which is why Gm1 is built from
+   slices. These figures are from the load as it stood before the input pair
+   was split into two fingers.
+
+Thin-oxide output mirror compresses the gain
+   With the nMOS output mirror of wlr_load at 1/20 µm thin oxide, the gain
+   per unit of Gm1 current fell 3 % from code 1 to code 6, because the copy
+   sits at 0.22 to 0.27 V and the diode at 0.11 to 0.17 V, and the thin
+   device's drain-induced shift differs with the current (scratch deck of one
+   and six slices on one load, tt). A thick-oxide mirror gave 0.7 %. The
+   mirror is sg13_hv_nmos 2/10 µm.
+
+Excess phase of the gyrator loop
+   The first load had two 10/2 µm output cascodes, three 10/4 µm nMOS
+   cascodes, two 10/1 µm tops and a 2/20 µm output mirror, and the ota bench
+   measured φg = 0.038 rad. One 5/1 µm cascode, one 4/2 µm nMOS cascode, one
+   5/1 µm top and a 2/10 µm mirror bring it to 0.027 rad. The plan's 0.025 rad
+   is not reached. Smaller pMOS mirrors (1.5/6 µm) would take another
+   0.004 rad but raise σ(Q) by about 30 %.
+
+Mismatch contributions to Q
+   scripts/mismatch_split.tcl reruns one ac sample with only one block
+   mismatched, 20 seeds a block (schematic). With the first load at tt the
+   spread of Q came from Gm4's load (σ 0.080), the bank (0.073), Gm2's and
+   Gm3's loads (0.041 and 0.038) and Gm4's slice (0.013); the slices of Gm1,
+   Gm2 and Gm3 and the capacitors gave under 0.004 each. With the faster load
+   at ss_cold (before the operating point fix below) Gm4's load gave 0.14
+   and Gm2's and Gm3's 0.09 and 0.08. Gm4 therefore runs on two loads in
+   parallel, which halves the variance of its mirrors at no cost in φg,
+   because only the Gm2 and Gm3 poles set the loop's excess phase. The run
+   with the final netlist was not finished. Over 30 samples of the
+   extracted core σ(Q) is 0.171 at tt, 0.184 at ss_cold and 0.151 at ff_hot
+   (signoff sim of the ac bench), so the plan's 0.18 is missed at ss_cold by
+   0.004, while every sample lies within 3.57 to 4.34 against 3.2 to 4.8.
+
+Operating point lost at some mismatch samples
+   At ss_cold some samples failed gmin and source stepping, and ngspice's
+   transient fallback left vcp at 0.27 V in place of 0.54 V, which gave a
+   midband gain of 24 at 100 Hz and an f0 far off. Such samples inflated
+   σ(Q) at ss_cold from 0.143 to 0.188 without any error. More Newton
+   iterations for the operating point (itl1 = 5000) make every such case
+   converge by dynamic gmin stepping. The setting is in [spice] of both
+   configurations.
+
+Input fingers in the schematic
+   The first extraction of the drawn core gave f0 of 1333 Hz against
+   1408 Hz for the schematic at tt. Without any extracted capacitor it gave
+   1358 Hz, and a schematic with the 20 µm input devices split into two
+   10 µm devices, as drawn, gave 1355 Hz: the model gives the 10 µm fingers
+   less transconductance than one 20 µm device. The schematic now has the
+   two fingers, and Iτ went from 27 to 28 units. The extracted capacitance
+   (about 0.25 pF on vout and 0.15 pF on v1, wiring and couplings) then
+   lowers f0 a further 1.5 % and raises Q about 2 %.
+
+Gain compression over the codes
+   Even with the thick-oxide mirror, the gain per unit of Gm1 current falls
+   about 1.7 % from code 1 to code 6 on the extracted core. The 4 leg is
+   therefore 1.7 % long (31 units against 4 × 7.625). The largest gain error
+   over codes 1 to 6 is 0.78 % at tt, 1.21 % at ss_cold and 0.87 % at ff_hot
+   (extracted core, signoff sim of the codes bench), the row gain_codes. At
+   the crossing ff, 70 C, 1.08 V an earlier trim gave 2.07 %, which is
+   listed as open.
+
+Noise and VL
+   The thd bench reaches THD = 2 % only at 171 mVrms at tt (extracted core,
+   before the last trim), so there is a large linear-range margin to spend
+   on noise. It cannot be spent through VL, though: VL is set by the
+   saturated diode degeneration, and the bump width and the input width move
+   it by at most 7 % (from 145 to 135 mV in a scratch deck), about 3.5 % of
+   noise. Because C1 and C2 are fixed at 10 pF, the input-referred noise goes
+   as the square root of VL over C and does not improve with current. The
+   noise at A = 6 is 47.7 µVrms at tt, 44.5 at ss_cold and 52.5 at ff_hot
+   (extracted core, signoff sim of the noise bench, before the last trim),
+   so the stretch bound of 50 is missed at ff_hot.
+
+Crossings
+   ``make crossings`` runs the ac, codes, noise, ring, powerup, ota and
+   ota_dc benches at ss, 0 C, 1.32 V and at ff, 70 C, 1.08 V with signoff
+   sim, and the deck benches again in plain ngspice with the passives at the
+   opposite extreme (scripts/passive_crossing.tcl). On the extracted core,
+   before the last trim of the Q ratio and the Gm1 legs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - f0
+        - Q, nominal and 30 samples
+        - other
+      * - ss, 0 C, 1.32 V
+        - 1295 Hz
+        - 4.01, 3.67 to 4.40
+        - noise 44.1 µVrms, gain error 0.81 %
+      * - ff, 70 C, 1.08 V
+        - 1513 Hz
+        - 4.07, 3.78 to 4.38
+        - noise 52.5 µVrms, gain error 2.07 %
+      * - ss MOS, capacitors and resistors bcs
+        - 1530 Hz
+        - 4.09
+        - noise 47.5 µVrms
+      * - ff MOS, capacitors and resistors wcs
+        - 1271 Hz
+        - 3.96
+        -
+
+   The testmode and thd benches were not run at the crossings.
+
 Test oscillation below the bandpass f0
    The oscillation of test mode runs below the ac f0 of the same corner,
    2.0 % at tt and 3.4 % at ff_hot from vout's two-period time, about twice
@@ -138,7 +285,16 @@ Test oscillation below the bandpass f0
         - −2.04 %
 
    Because the lag differs between tt and ff_hot, no one capacitor cancels
-   it at both. The cell is to be sized again on the extracted core. Note
+   it at both. The cell is to be sized again on the extracted core.
+
+   On the extracted core with Gm4 on two loads, whose poles at the test
+   leg's current are slower still, the 0.2 pF trim left code_vs_f0 at
+   −2.64 % at tt, −2.62 % at ff_hot and −3.52 % at ss_cold. The trim is now
+   24 by 24 µm (about 0.87 pF), and IQ and the Gm1 legs were re-centred for
+   the larger C1. code_vs_f0 is then +0.05 % at tt, −1.44 % at ss_cold and
+   +0.06 % at ff_hot, with code_vs_period at −0.53, +1.21 and −0.29 counts
+   (extracted core, signoff sim of the testmode bench). The schematic gives
+   −0.13 % at tt. Note
    that the extra capacitance on C1 also raises Q by 1 %, so over 30
    samples Q now reaches 3.203 at ff_hot and 4.796 at ss_cold, both within
    3.2 to 4.8 by less than 0.01 (signoff sim of the ac bench).

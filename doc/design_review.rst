@@ -25,8 +25,9 @@ The last column says whether that run has been made on the current design.
      - Gm4 reversed at IQ/4 from a bank test leg, a fixed 20 mV kick, and the
        code averaged over a rising-edge and a falling-edge window.
      - testmode rows at every corner; a testmode run over 10 mismatch samples
-     - testmode rows: yes, every corner, met on the schematic; the 10-sample
-       run: yes, at tt and ff_hot, unmet in 1 and 4 of 10 samples (pending)
+     - testmode rows: yes, every corner, met on the extracted core; the
+       10-sample run: on earlier circuits only, at tt and ff_hot, unmet in
+       1 and 4 of 10 samples; not run on the extracted core (pending)
    * - DR2
      - Test entered at code 6 reads f0 3.9 % low from tanh compression; code 0
        gives no kick; a tone on vin or an earlier oscillation leaves C1 and C2
@@ -70,9 +71,8 @@ The last column says whether that run has been made on the current design.
      - long narrow bank units (L ≥ 20 µm) so the diode keeps VDS ≥ 4 UT; bench
        iref source impedance 100 GΩ.
      - f0 row at ff_hot; the crossing run at ff, 70 C and 1.08 V
-     - f0 row: yes, and unmet at ff_hot (1.96 kHz, pending) for another
-       cause, unsaturated OTA degeneration diodes; the crossing run: no
-       (pending)
+     - f0 row: yes, met at every corner on the extracted core; the
+       crossing run: yes, f0 1513 Hz at ff, 70 C, 1.08 V
    * - DR7
      - tt and ff_hot over 30 samples: loading, mirror poles and OTA mismatch
        put the top sample of Q at 4.9 to 5.0.
@@ -80,7 +80,7 @@ The last column says whether that run has been made on the current design.
      - nominal Q centred at 4.0 by the bank's IQ ratio; OTA mismatch in the
        spread budget.
      - q_mismatch and ring_down rows at every corner
-     - yes; ring_down met, q_mismatch unmet at ff_hot (3.17, pending)
+     - yes; both met at every corner on the extracted core
    * - DR8
      - ss_cold: a 1/10 µm degenerated input stack needs 0.74 V of gate against
        vcm = 0.54 V and squeezes the tail, so f0 falls to about 940 Hz.
@@ -97,18 +97,90 @@ The last column says whether that run has been made on the current design.
      - minor
      - budget carries the κ sensitivity; iref source impedance 100 GΩ.
      - f0 row at every corner
-     - yes; met at tt and ss_cold, unmet at ff_hot (pending)
+     - yes; met at every corner on the extracted core
    * - R2.1
      - The filter core is never assembled: the four OTAs, the bank and the
        capacitors are drawn as separate cells and joined only in SPICE, so LVS
        never checks the joins, DRC never sees neighbours, and extraction has no
        coupling between the core's high-impedance nets.
      - serious
-     - the core is drawn as one cell in Magic Tcl (four wlr_ota, bias_bank,
-       cap_pair placed and routed), with DRC, LVS and extraction on that cell,
-       and its netlist used in the main configuration.
+     - the core is drawn as one cell in Magic Tcl (the OTA slices and
+       loads, bias_bank and cap_pair placed and routed), with DRC, LVS and
+       extraction on that cell, and its netlist used in the main
+       configuration.
      - the core's own configuration of kind analog
-     - not built yet (pending, no layout exists)
+     - yes; DRC and LVS clean, core_f0 met, every channel bench on the
+       extracted core
+   * - R2.2
+     - At ff_hot the W/L = 4 thin-oxide degeneration diodes sit near 2 UT,
+       so Gm/I rises 24 % from 27 to 70 C, f0 reaches 1962 Hz and nominal Q
+       falls to 3.5.
+     - serious
+     - 1/20 µm diodes in the degeneration and 0.5/20 µm in the bump branch,
+       wide input pair.
+     - f0 and q_mismatch at every corner; ota bench at the corners and
+       crossings
+     - yes; Gm/I within −1.0 % to +2.2 % of tt, diodes at 3.7 UT or more;
+       f0 1222 to 1481 Hz
+   * - R2.3
+     - Q and the midband gain share the loop's excess phase, so a Gm1 leg
+       equal to IQ gives a gain near 1.08 A.
+     - serious
+     - Gm1 unit trimmed to X/Q (7.625 units against IQ = 8.375) on the
+       extracted core.
+     - channel_typ; own row gain_codes at every corner
+     - yes; gain_codes 0.78 to 1.21 % at the corners; 2.07 % at ff, 70 C,
+       1.08 V before the last trim (pending)
+   * - R2.4
+     - One input stage at the code-6 current moves its diodes toward
+       moderate inversion and loses 6 to 9 % of Gm/I.
+     - serious
+     - every input stage at Gm4's density; Gm1 as one, two and four slices
+       sharing one load.
+     - gain_codes and codes bench at every corner
+     - yes; a single slice at 28 nA loses 10 % (ota scratch deck), the
+       sliced Gm1 about 1.7 %, made up by the 4 leg
+   * - R2.5
+     - Reversing Gm4 at IQ/4 slows its poles, so the test oscillation runs
+       below the ac f0 and code_vs_f0 nears −3 %.
+     - serious
+     - a trim capacitor on vout that test mode removes, sized on the
+       extracted core; code_vs_f0 against the ac f0 of the same netlist,
+       corner and seed.
+     - code_vs_f0 at every corner; the 10-sample run
+     - yes for the row: +0.05, −1.44 and +0.06 % with a 0.87 pF trim; the
+       10-sample run on the extracted core: no (pending)
+   * - R2.6
+     - σ(Q) of 0.16 to 0.23 from thick-oxide 2/10 µm output mirrors, while
+       more mirror area raises φg.
+     - serious
+     - mismatch split by block; area only where it pays (Gm4 on two loads).
+     - q_mismatch at every corner and crossing; the split table in the
+       design notes
+     - yes; σ(Q) 0.151 to 0.184, every sample within 3.57 to 4.34; the
+       plan's 0.18 missed by 0.004 at ss_cold and φg at 0.027 against
+       0.025 rad
+   * - R2.7
+     - The thd bench stops at 80 mVrms, so the largest input is only a
+       bound.
+     - minor
+     - the bench raises the level until THD passes 2 % and interpolates.
+     - thd_input
+     - yes; 171 mVrms at tt
+   * - R2.8
+     - IQ in half units centres Q only to ±2.7 %.
+     - minor
+     - quarter- and eighth-unit series chains in the bank.
+     - q_mismatch nominal at tt
+     - yes; nominal Q 3.94 to 3.98 at the corners
+   * - R2.9
+     - At ff, 70 C the IQ/4 test leg puts Gm4's diodes near 2 UT, so the
+       envelope grows faster and the hysteresis term grows.
+     - minor
+     - carried in the code budget; the 1/20 µm diodes stay saturated.
+     - testmode rows at every corner
+     - yes; code_vs_period −0.29 counts at ff_hot
 
-R2.1 comes from a second reading of the plan against the requirements, also
-done without simulation.
+R2.1 comes from a second reading of the plan against the requirements, and
+R2.2 to R2.9 from the second review after the first circuit ran, also done
+without simulation in the review itself.

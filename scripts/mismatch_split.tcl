@@ -87,7 +87,7 @@ proc split::sigma {values} {
 
 # Q printed by the ac deck ("q = 4.01")
 proc split::q_from_log {text} {
-    if {![regexp -line {^q\s*=\s*(\S+)} $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line {^q\s*=\s*([-+]?[0-9.]+(e[-+]?[0-9]+)?)\s*$} $text -> value] || ![string is double -strict $value]} {
         error "no figure q in the run's output"
     }
     return $value
