@@ -217,7 +217,17 @@ Noise and VL
    as the square root of VL over C and does not improve with current. The
    noise at A = 6 is 47.7 µVrms at tt, 44.5 at ss_cold and 52.5 at ff_hot
    (extracted core, signoff sim of the noise bench, before the last trim),
-   so the stretch bound of 50 is missed at ff_hot.
+   so the stretch bound of 50 is missed at ff_hot. With the final trim the
+   CI run of commit a80bdbe gives 43.1 to 50.9 µVrms and a largest input of
+   155.8 to 188.3 mVrms over the corners.
+
+Channel gain error at the nominal tone
+   The channel bench plays 1.4 kHz, which on the extracted core with the
+   0.87 pF trim is 5 % above f0 (1333 Hz at tt). Its largest gain error rose
+   from 5.83 % on the first circuit to 8.51 % (CI run of commit a80bdbe),
+   against 10 %. The codes bench measures the gain at the peak and gives
+   0.78 %. A higher Iτ would bring f0 back to 1.4 kHz at the cost of Q and
+   Gm1 re-centring, and was not done.
 
 Crossings
    ``make crossings`` runs the ac, codes, noise, ring, powerup, ota and

@@ -36,42 +36,42 @@ OTAs, the bank and the capacitor pair form one drawn cell, filter_core.
 
 ## Results
 
-Every figure below is from the schematic at the typical corner (tt, 1.2 V,
-27 C), made by `signoff sim signoff/shrellow.toml BENCH --corner tt` with the
-bench named in the last column. No figure is from a layout, because no cell
-is drawn yet. CI judges every row at tt, ss_cold (1.08 V, 0 C) and ff_hot
-(1.32 V, 70 C) with `signoff run signoff/shrellow.toml`, which writes its
-figures to build/signoff/shrellow/report.json.
+Every figure below is from the CI run of `make test` on a clean clone of
+commit a80bdbe (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
+spec/table.md), which took 1245 s on 8 cores and ended SIGNOFF OPEN. Every
+bench simulates the extracted filter core (capacitance only) with the cells
+around it (swap, in_mux, hold_sw, lag_trim, step_ref, hyst_comp and
+meter_power) as schematics, which is why signoff labels each row "on the
+schematic". Each row is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and
+ff_hot (1.32 V, 70 C) unless the limit names one corner.
 
-At the corners the channel is not yet within every limit. In
-`signoff sim signoff/shrellow.toml ac --corner ff_hot` f0 is 1.94 kHz and the
-lowest Q of 30 mismatch samples is 3.203, because the OTAs' degeneration
-diodes leave saturation hot (doc/design_notes.rst).
-
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure over the corners | Bench |
 |---|---|---|---|
-| f0 | 1050 to 1750 Hz | 1394.5 Hz | ac |
-| Q, 30 mismatch samples | 3.2 to 4.8 | 3.65 to 4.54 | ac |
-| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 49.1 µVrms | noise |
-| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 212.5 mVrms (1.39 % at 160, 2.16 % at 226) | thd |
-| Power at A = 6 | ≤ 200 nW | 141.8 nW | power |
-| Largest gain error, codes 1 to 6, whole channel with its logic | ≤ 10 % | 5.83 % | channel |
-| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.062 % | codes |
-| Q from the step response, A = 1 | 3.2 to 4.8 | 4.04 | ring |
-| Settling of vout after a supply ramp | ≤ 10 ms | 5.70 ms | powerup |
-| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 402 mV | ota_dc |
-| First test code after test entry | ≤ 6 ms | 2.87 ms | testmode |
-| Code against vout's two-period time | ±2 counts | −1.07 counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | −0.40 % | testmode |
+| f0 | 1050 to 1750 Hz | 1222.4 (ss_cold) to 1480.7 Hz (ff_hot), 1332.7 Hz at tt | ac |
+| Q, 30 mismatch samples | 3.2 to 4.8 | 3.568 to 4.346 | ac |
+| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 43.1 to 50.9 µVrms | noise |
+| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 155.8 to 188.3 mVrms | thd |
+| Power at A = 6, tt | ≤ 200 nW | 143.2 nW | power |
+| Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 8.51 % | channel |
+| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.28 to 0.51 % | codes |
+| Q from the step response, A = 1 | 3.2 to 4.8 | 3.915 to 3.961 | ring |
+| Settling of vout after a supply ramp | ≤ 10 ms | 5.34 to 6.37 ms | powerup |
+| First test code after test entry | ≤ 6 ms | 2.68 to 4.03 ms | testmode |
+| Code against vout's two-period time | ±2 counts | −0.53 to +1.21 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | −1.44 to +0.06 % | testmode |
+| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 202 to 607 mV | ota_dc |
+| Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.78 to 1.21 % | codes |
+| Stretch: noise at A = 6 | ≤ 50 µVrms | 50.9 µVrms at ff_hot, missed | noise |
 
-The testmode bench compares the code with the f0 that benches/ac.sp gives on
-the same netlist, corner and mismatch seed. The thd bench raises the input
-from 10 mVrms in steps of 3 dB until THD passes 2 %, at most eleven levels,
-and interpolates between the last two. If THD stays within 2 % up to the last
-level, it prints that level with vin_max_lower_bound = 1. The lag_trim cell
-takes about 0.2 pF off vout in test mode, which cancels part of the lag
-that makes the test oscillation run below the bandpass f0
-(doc/design_notes.rst).
+The channel bench plays its tone at the nominal 1.4 kHz, about 5 % above the
+f0 of 1333 Hz at tt, which accounts for most of its 8.5 % (the codes bench
+measures the gain at the peak). The testmode bench compares the code with the
+f0 that benches/ac.sp gives on the same netlist, corner and mismatch seed.
+lag_trim takes about 0.87 pF off vout in test mode, which cancels the lag
+that makes the test oscillation run below the bandpass f0. The core alone
+gives core_f0 of 1268 to 1536 Hz in `signoff run signoff/filter_core.toml`
+(run on commit 2ce769d, which CI did not run), which ends SIGNOFF PASS. The specification's crossings (`make crossings`) and the
+mismatch runs are in doc/design_notes.rst.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
