@@ -388,3 +388,9 @@ Ten mismatch samples of test mode
    ±3 %. With a sigma of about 1 % at both corners, cancelling the nominal
    lag alone does not meet the row. The cause of the spread is not found
    yet.
+
+   On the extracted core with the 0.87 pF trim, ``make testmode-mismatch
+   MISMATCH_CORNERS=tt`` (commit 2ce769d state) gives f0_err_pct from
+   −2.47 % to +2.04 % (mean −0.03 %, sigma 1.32 %), code_err_counts from
+   −1.46 to +1.01 and t_code_ms from 2.85 to 3.74 ms. Every one of the 10
+   samples is within its limits. ff_hot was not run on this circuit.
