@@ -166,13 +166,14 @@ The last column says whether that run has been made on the current design.
      - minor
      - the bench raises the level until THD passes 2 % and interpolates.
      - thd_input
-     - yes; 171 mVrms at tt
+     - yes; 155.8 to 188.3 mVrms over the corners (CI run of commit
+       a80bdbe)
    * - R2.8
      - IQ in half units centres Q only to ±2.7 %.
      - minor
      - quarter- and eighth-unit series chains in the bank.
      - q_mismatch nominal at tt
-     - yes; nominal Q 3.94 to 3.98 at the corners
+     - yes; nominal Q 3.94 to 3.99 at the corners
    * - R2.9
      - At ff, 70 C the IQ/4 test leg puts Gm4's diodes near 2 UT, so the
        envelope grows faster and the hysteresis term grows.

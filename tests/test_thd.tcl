@@ -77,10 +77,9 @@ test thd-main-missing {a missing level list fails} -body {
     thd::main [makeDirectory thd_empty]
 } -returnCodes error -match glob -result {no level list*}
 
-test thd-main-known {the command prints each level and the crossing} -body {
-    set folder [makeDirectory thd_known]
+proc write_levels {folder pairs} {
     set list "# level_mvrms frequency_hz file\n"
-    foreach {level third} {10 0.0001 40 0.0012} {
+    foreach {level third} $pairs {
         lassign [tone 1400 [expr {$level * 1e-3}] [expr {$level * 1e-3 * $third}]] times values
         set channel [open [file join $folder wave_$level.txt] w]
         foreach time $times value $values {puts $channel "$time $value"}
@@ -88,6 +87,11 @@ test thd-main-known {the command prints each level and the crossing} -body {
         append list "$level 1400 wave_$level.txt\n"
     }
     makeFile $list thd_levels.txt $folder
+}
+
+test thd-main-known {the command prints each level and the crossing} -body {
+    set folder [makeDirectory thd_known]
+    write_levels $folder {10 0.0001 40 0.0012}
     thd::main $folder
 } -output "thd_10_pct = 0.0100\nthd_40_pct = 0.1200\nnote: THD stays within 2 % up to the largest level run, so vin_max_mvrms is a lower bound\nvin_max_mvrms = 40.000\n"
 
@@ -133,17 +137,6 @@ test search-arguments {a ratio of 1 or less, or no levels, is refused} -body {
     list [catch {thd::search square_law 10.0 1.0 5 2.0}] [catch {thd::search square_law 10.0 2.0 0 2.0}] [catch {thd::search square_law 0 2.0 5 2.0}]
 } -result {1 1 1}
 
-proc write_levels {folder pairs} {
-    set list "# level_mvrms frequency_hz file\n"
-    foreach {level third} $pairs {
-        lassign [tone 1400 [expr {$level * 1e-3}] [expr {$level * 1e-3 * $third}]] times values
-        set channel [open [file join $folder wave_$level.txt] w]
-        foreach time $times value $values {puts $channel "$time $value"}
-        close $channel
-        append list "$level 1400 wave_$level.txt\n"
-    }
-    makeFile $list thd_levels.txt $folder
-}
 
 test thd-main-crossing {a level list that passes 2 % reports the interpolated level} -body {
     set folder [makeDirectory thd_crossing]
