@@ -10,7 +10,7 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png clean
+.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png plots clean
 
 all: netlists rtl layout
 
@@ -44,6 +44,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 layout-png: doc/filter_core_layout.png
+
+# datasheet plots from a finished run of signoff/shrellow.toml (RUN is its folder)
+RUN := build/signoff/shrellow
+plots: scripts/plots.tcl
+	tclsh scripts/plots.tcl $(RUN) doc
 
 doc/filter_core_layout.png: build/layout/filter_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@

@@ -204,8 +204,10 @@ Gain compression over the codes
    therefore 1.7 % long (31 units against 4 × 7.625). The largest gain error
    over codes 1 to 6 is 0.78 % at tt, 1.21 % at ss_cold and 0.87 % at ff_hot
    (extracted core, signoff sim of the codes bench), the row gain_codes. At
-   the crossing ff, 70 C, 1.08 V an earlier trim gave 2.07 %, which is
-   listed as open.
+   the crossing ff, 70 C, 1.08 V an earlier trim gave 2.07 %. The final
+   circuit gives 1.89 % there, with a shift of f0 and Q over the codes of
+   0.55 % (``signoff sim signoff/shrellow.toml codes --corner ff_hot --at
+   vdd=1.08``, extracted core).
 
 Noise and VL
    The thd bench reaches THD = 2 % only at 171 mVrms at tt (extracted core,
@@ -260,7 +262,9 @@ Crossings
         - 3.96
         -
 
-   The testmode and thd benches were not run at the crossings.
+   The testmode and thd benches were not run at the crossings. Only the
+   codes bench was run again at ff, 70 C, 1.08 V on the final circuit
+   (gain error 1.89 %, see above).
 
 Test oscillation below the bandpass f0
    The oscillation of test mode runs below the ac f0 of the same corner,

@@ -129,8 +129,8 @@ The last column says whether that run has been made on the current design.
      - Gm1 unit trimmed to X/Q (7.625 units against IQ = 8.375) on the
        extracted core.
      - channel_typ; own row gain_codes at every corner
-     - yes; gain_codes 0.78 to 1.21 % at the corners; 2.07 % at ff, 70 C,
-       1.08 V before the last trim (pending)
+     - yes; gain_codes 0.78 to 1.21 % at the corners; 1.89 % at ff, 70 C,
+       1.08 V on the final circuit (2.07 % before the last trim)
    * - R2.4
      - One input stage at the code-6 current moves its diodes toward
        moderate inversion and loses 6 to 9 % of Gm/I.
