@@ -263,7 +263,9 @@ proc plots::main {arguments} {
     testmode $run $out $work
 }
 
-if {[catch {plots::main $argv} message]} {
-    puts stderr "plots: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {plots::main $argv} message]} {
+        puts stderr "plots: $message"
+        exit 1
+    }
 }
