@@ -36,6 +36,10 @@ OTAs, the bank and the capacitor pair form one drawn cell, filter_core.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every row at every corner with its
+source, the crossings, power, the test-mode read-out, typical curves and the
+layout.
+
 Every figure below is from the CI run of `make test` on a clean clone of
 commit a80bdbe (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
 spec/table.md), which took 1245 s on 8 cores and ended SIGNOFF OPEN. Every
@@ -93,7 +97,7 @@ measured figures and reasons in signoff/pending, which CI prints.
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`,
-xschem, Magic, Icarus Verilog and tclsh, and `signoff`, the sign-off command that
+xschem, Magic, Icarus Verilog and tclsh (gnuplot for `make plots` only), and `signoff`, the sign-off command that
 judges every figure against signoff/shrellow.limits.toml. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
 open item is on the pending list.
@@ -104,6 +108,7 @@ make test                # unit tests, then signoff run, whole, and the pending 
 make testmode-mismatch   # testmode over 10 mismatch samples at tt and ff_hot
 make crossings           # the specification's crossings, outside CI
 make layout-png          # doc/filter_core_layout.png from the GDS
+make plots RUN=DIR       # the datasheet's plots from a finished signoff run in DIR
 ```
 
 `make` alone netlists the leaf cells into build/xschem, compiles the meter
@@ -138,7 +143,7 @@ bench of signoff/shrellow.toml simulates that extracted netlist.
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone and core_ac of the core alone |
 | layout/ | one Magic Tcl script per drawn cell and their shared procedures |
-| scripts/ | Tcl for the command benches (testmode, thd), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs and the datasheet plots, and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and a picture of the filter core layout (`make layout-png`) |
+| doc/ | datasheet with its plots (`make plots`, `make layout-png`), design review table and design notes |
