@@ -26,8 +26,9 @@ The last column says whether that run has been made on the current design.
        code averaged over a rising-edge and a falling-edge window.
      - testmode rows at every corner; a testmode run over 10 mismatch samples
      - testmode rows: yes, every corner, met on the extracted core; the
-       10-sample run: on earlier circuits only, at tt and ff_hot, unmet in
-       1 and 4 of 10 samples; not run on the extracted core (pending)
+       10-sample run on the extracted core at tt and ff_hot: every sample
+       met, code_vs_f0 −2.47 to +2.04 % and −1.73 to +1.32 % (earlier
+       circuits missed in 1 and 4 of 10 samples)
    * - DR2
      - Test entered at code 6 reads f0 3.9 % low from tanh compression; code 0
        gives no kick; a tone on vin or an earlier oscillation leaves C1 and C2
@@ -149,7 +150,8 @@ The last column says whether that run has been made on the current design.
        corner and seed.
      - code_vs_f0 at every corner; the 10-sample run
      - yes for the row: +0.05, −1.44 and +0.06 % with a 0.87 pF trim; the
-       10-sample run on the extracted core: no (pending)
+       10-sample run on the extracted core at tt and ff_hot: yes, every
+       sample within ±3 %
    * - R2.6
      - σ(Q) of 0.16 to 0.23 from thick-oxide 2/10 µm output mirrors, while
        more mirror area raises φg.
