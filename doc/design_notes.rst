@@ -399,7 +399,7 @@ Ten mismatch samples of test mode
    −1.46 to +1.01 and t_code_ms from 2.85 to 3.74 ms. Every one of the 10
    samples is within its limits. At ff_hot the same run on the same circuit
    (``make testmode-mismatch MISMATCH_CORNERS=ff_hot JOBS=3``, commit
-   1b0949f state) gives f0_err_pct from −1.73 % to +1.32 % (mean +0.37 %,
+   d3b4440 state) gives f0_err_pct from −1.73 % to +1.32 % (mean +0.37 %,
    sigma 1.02 %), code_err_counts from −1.38 to +0.07 and t_code_ms from
    2.59 to 3.32 ms, codes 131 to 140. Every sample is within its limits
    there too. The spread of the earlier circuits came with their lag, which
