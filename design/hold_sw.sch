@@ -4,52 +4,99 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vout}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=v1}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=vcm}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=hold}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 150 0 0 {name=p6 lab=vss}
-T {hold inverter} 0 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} -20 0 0 1 {name=l8 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {minimum size, drives two switch gates} 40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l11 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} -20 100 0 1 {name=l12 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 20 130 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {vout to vcm} 300 -80 0 0 0.2 0.2 {}
+C {iopin.sym} 1000 -60 0 0 {name=p1 lab=vout}
+C {iopin.sym} 1000 -100 0 0 {name=p2 lab=v1}
+C {ipin.sym} -200 200 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -200 0 0 0 {name=p4 lab=hold}
+C {iopin.sym} -200 -160 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -200 240 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -70 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 70 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l15 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 280 0 0 1 {name=l16 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 320 30 0 0 {name=l17 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 320 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {minimum length, charge injection of the pair cancels} 340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 130 0 0 {name=l19 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 280 100 0 1 {name=l20 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 320 70 0 0 {name=l21 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 320 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {v1 to vcm} 600 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l23 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 580 0 0 1 {name=l24 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 620 30 0 0 {name=l25 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 620 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {same as the vout switch} 640 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 130 0 0 {name=l27 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 580 100 0 1 {name=l28 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 620 70 0 0 {name=l29 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 620 100 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {capa.sym} 900 0 0 0 {name=Cw1 value=2f m=1 device=capacitor}
-C {lab_pin.sym} 900 -30 0 0 {name=l31 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 900 30 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {estimated wire load} 920 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=Cw2 value=2f m=1 device=capacitor}
-C {lab_pin.sym} 1000 -30 0 0 {name=l33 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 1000 30 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 2 1 {name=MPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 2 1 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {capa.sym} 900 90 0 0 {name=Cw1 value=2f m=1 device=capacitor}
+C {capa.sym} 960 90 0 0 {name=Cw2 value=2f m=1 device=capacitor}
+T {hold inverter} -60 -250 0 0 0.2 0.2 {}
+T {minimum size, drives two switch gates} -60 -230 0 0 0.2 0.2 {}
+T {vout to vcm} 280 -250 0 0 0.2 0.2 {}
+T {minimum length, charge injection of the pair cancels} 280 -230 0 0 0.2 0.2 {}
+T {v1 to vcm} 600 -250 0 0 0.2 0.2 {}
+T {same as the vout switch} 600 -230 0 0 0.2 0.2 {}
+T {estimated wire load} 880 -250 0 0 0.2 0.2 {}
+N -100 0 -100 150 {}
+N -100 0 -40 0 {}
+N -100 150 270 150 {}
+N -20 -70 -40 -70 {}
+N -200 -160 20 -160 {}
+N -200 0 -100 0 {}
+N -200 200 230 200 {}
+N -200 240 20 240 {}
+N -40 -70 -40 0 {}
+N -40 0 -40 70 {}
+N -40 70 -20 70 {}
+N 20 -100 20 -160 {}
+N 20 -160 50 -160 {}
+N 20 -40 20 0 {}
+N 20 -70 50 -70 {}
+N 20 0 20 40 {}
+N 20 0 80 0 {}
+N 20 100 20 240 {}
+N 20 240 50 240 {}
+N 20 70 50 70 {}
+N 230 200 230 60 {}
+N 230 60 320 60 {}
+N 270 0 280 0 {}
+N 270 150 270 0 {}
+N 270 150 590 150 {}
+N 320 -30 320 -60 {}
+N 320 -60 480 -60 {}
+N 320 0 350 0 {}
+N 320 30 320 60 {}
+N 320 60 480 60 {}
+N 350 0 350 240 {}
+N 350 240 670 240 {}
+N 420 -110 420 0 {}
+N 420 -110 740 -110 {}
+N 420 0 440 0 {}
+N 480 -130 900 -130 {}
+N 480 -60 480 -130 {}
+N 480 -60 480 -30 {}
+N 480 0 510 0 {}
+N 480 60 480 30 {}
+N 480 60 640 60 {}
+N 50 -160 510 -160 {}
+N 50 -70 50 -160 {}
+N 50 240 350 240 {}
+N 50 70 50 240 {}
+N 510 -160 830 -160 {}
+N 510 0 510 -160 {}
+N 590 0 600 0 {}
+N 590 150 590 0 {}
+N 640 -30 640 -60 {}
+N 640 -60 800 -60 {}
+N 640 0 670 0 {}
+N 640 30 640 60 {}
+N 640 60 800 60 {}
+N 670 0 670 240 {}
+N 670 240 900 240 {}
+N 740 -110 740 0 {}
+N 740 0 760 0 {}
+N 80 -110 420 -110 {}
+N 80 0 80 -110 {}
+N 800 -60 800 -30 {}
+N 800 -60 840 -60 {}
+N 800 0 830 0 {}
+N 800 60 800 30 {}
+N 830 0 830 -160 {}
+N 840 -100 960 -100 {}
+N 840 -60 840 -100 {}
+N 900 -130 900 -60 {}
+N 900 -60 1000 -60 {}
+N 900 -60 900 60 {}
+N 900 120 900 240 {}
+N 900 240 960 240 {}
+N 960 -100 1000 -100 {}
+N 960 -100 960 60 {}
+N 960 120 960 240 {}
