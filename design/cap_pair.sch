@@ -4,137 +4,228 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=c1}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=c2}
-C {iopin.sym} -400 60 0 0 {name=p3 lab=vss}
-T {C1, ten 1 pF units} 0 -100 0 0 0.2 0.2 {}
-T {25.8 um square units, about 1.0 pF each with the fringe} 0 -80 0 0 0.15 0.15 {}
+C {iopin.sym} -200 -60 0 1 {name=p1 lab=c1}
+C {iopin.sym} -200 190 0 1 {name=p2 lab=c2}
+C {iopin.sym} -200 800 0 1 {name=p3 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l4 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 0 30 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {top plate on c1, bottom to vss} 20 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=C1b w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 0 {name=l6 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 120 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C1c w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 0 {name=l8 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 240 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C1d w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 360 -30 0 0 {name=l10 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 360 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1e w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l12 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 480 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1f w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l14 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 600 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C1g w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l16 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 720 30 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C1h w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 0 {name=l18 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 840 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C1i w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l20 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 960 30 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C1j w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l22 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1080 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {C2, ten 1 pF units interleaved with C1} 0 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1b w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C1c w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1d w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1e w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1f w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C1g w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C1h w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C1i w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=C1j w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C2a w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 220 0 0 {name=l24 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 0 280 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 120 250 0 0 {name=C2b w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 120 220 0 0 {name=l26 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 120 280 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 250 0 0 {name=C2c w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 240 220 0 0 {name=l28 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 240 280 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 250 0 0 {name=C2d w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 360 220 0 0 {name=l30 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 360 280 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=C2e w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 220 0 0 {name=l32 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 480 280 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=C2f w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 220 0 0 {name=l34 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 600 280 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 250 0 0 {name=C2g w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 220 0 0 {name=l36 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 720 280 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 250 0 0 {name=C2h w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840 220 0 0 {name=l38 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 840 280 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 250 0 0 {name=C2i w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 220 0 0 {name=l40 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 960 280 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 250 0 0 {name=C2j w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1080 220 0 0 {name=l42 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1080 280 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {dummy ring, both plates on vss} 0 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 250 0 0 {name=C2b w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 250 0 0 {name=C2c w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=C2d w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 250 0 0 {name=C2e w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=C2f w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 250 0 0 {name=C2g w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 250 0 0 {name=C2h w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 250 0 0 {name=C2i w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 250 0 0 {name=C2j w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CD1 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 530 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 120 500 0 0 {name=CD2 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 120 470 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 530 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 500 0 0 {name=CD3 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 240 470 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 530 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 500 0 0 {name=CD4 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 360 470 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 530 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=CD5 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 470 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 530 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CD6 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 530 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 500 0 0 {name=CD7 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 470 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 530 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 500 0 0 {name=CD8 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840 470 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 530 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CD9 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 470 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 960 530 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 500 0 0 {name=CD10 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1080 470 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 530 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CD11 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 530 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 500 0 0 {name=CD2 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 500 0 0 {name=CD3 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=CD4 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 500 0 0 {name=CD5 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CD6 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CD7 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 500 0 0 {name=CD8 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 500 0 0 {name=CD9 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 500 0 0 {name=CD10 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CD11 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 0 650 0 0 {name=CD12 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 620 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 680 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 120 650 0 0 {name=CD13 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 120 620 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 680 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 650 0 0 {name=CD14 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 240 620 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 680 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 650 0 0 {name=CD15 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 360 620 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 680 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 650 0 0 {name=CD16 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 480 620 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 680 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 650 0 0 {name=CD17 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 620 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 680 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 650 0 0 {name=CD18 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 620 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 680 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 650 0 0 {name=CD19 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840 620 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 680 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 960 650 0 0 {name=CD20 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 960 620 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 960 680 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 650 0 0 {name=CD21 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1080 620 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 680 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 650 0 0 {name=CD22 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 620 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 680 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 650 0 0 {name=CD13 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 650 0 0 {name=CD14 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 650 0 0 {name=CD15 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 650 0 0 {name=CD16 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 650 0 0 {name=CD17 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 650 0 0 {name=CD18 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 650 0 0 {name=CD19 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 650 0 0 {name=CD20 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 650 0 0 {name=CD21 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 650 0 0 {name=CD22 w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+T {C1, ten 1 pF units} 0 -160 0 0 0.2 0.2 {}
+T {25.8 um square units, about 1.0 pF each with the fringe} 0 -140 0 0 0.15 0.15 {}
+T {top plate on c1, bottom to vss} 20 80 0 0 0.2 0.2 {}
+T {C2, ten 1 pF units interleaved with C1} 0 120 0 0 0.2 0.2 {}
+T {dummy ring, both plates on vss} 0 370 0 0 0.2 0.2 {}
+N -200 -60 0 -60 {}
+N -200 190 0 190 {}
+N 0 -30 0 -60 {}
+N 0 -60 160 -60 {}
+N 0 190 160 190 {}
+N 0 220 0 190 {}
+N 0 280 0 310 {}
+N 0 30 0 60 {}
+N 0 310 160 310 {}
+N 0 440 160 440 {}
+N 0 470 0 440 {}
+N 0 530 0 560 {}
+N 0 560 160 560 {}
+N 0 590 160 590 {}
+N 0 60 160 60 {}
+N 0 620 0 590 {}
+N 0 680 0 710 {}
+N 0 710 160 710 {}
+N 1120 -30 1120 -60 {}
+N 1120 -60 1280 -60 {}
+N 1120 190 1280 190 {}
+N 1120 220 1120 190 {}
+N 1120 280 1120 310 {}
+N 1120 30 1120 60 {}
+N 1120 310 1280 310 {}
+N 1120 440 1280 440 {}
+N 1120 470 1120 440 {}
+N 1120 530 1120 560 {}
+N 1120 560 1280 560 {}
+N 1120 590 1280 590 {}
+N 1120 60 1280 60 {}
+N 1120 620 1120 590 {}
+N 1120 680 1120 710 {}
+N 1120 710 1280 710 {}
+N 1280 -30 1280 -60 {}
+N 1280 -60 1440 -60 {}
+N 1280 190 1440 190 {}
+N 1280 220 1280 190 {}
+N 1280 280 1280 310 {}
+N 1280 30 1280 60 {}
+N 1280 310 1440 310 {}
+N 1280 440 1440 440 {}
+N 1280 470 1280 440 {}
+N 1280 530 1280 560 {}
+N 1280 560 1440 560 {}
+N 1280 590 1440 590 {}
+N 1280 60 1440 60 {}
+N 1280 620 1280 590 {}
+N 1280 680 1280 710 {}
+N 1280 710 1440 710 {}
+N 1440 -30 1440 -60 {}
+N 1440 220 1440 190 {}
+N 1440 280 1440 310 {}
+N 1440 30 1440 60 {}
+N 1440 310 1760 310 {}
+N 1440 440 1600 440 {}
+N 1440 470 1440 440 {}
+N 1440 530 1440 560 {}
+N 1440 560 1600 560 {}
+N 1440 590 1600 590 {}
+N 1440 60 1760 60 {}
+N 1440 620 1440 590 {}
+N 1440 680 1440 710 {}
+N 1440 710 1600 710 {}
+N 160 -30 160 -60 {}
+N 160 -60 320 -60 {}
+N 160 190 320 190 {}
+N 160 220 160 190 {}
+N 160 280 160 310 {}
+N 160 30 160 60 {}
+N 160 310 320 310 {}
+N 160 440 320 440 {}
+N 160 470 160 440 {}
+N 160 530 160 560 {}
+N 160 560 320 560 {}
+N 160 590 320 590 {}
+N 160 60 320 60 {}
+N 160 620 160 590 {}
+N 160 680 160 710 {}
+N 160 710 320 710 {}
+N 1600 440 1760 440 {}
+N 1600 470 1600 440 {}
+N 1600 530 1600 560 {}
+N 1600 560 1760 560 {}
+N 1600 590 1760 590 {}
+N 1600 620 1600 590 {}
+N 1600 680 1600 710 {}
+N 1600 710 1760 710 {}
+N 1760 310 1760 440 {}
+N 1760 440 1760 560 {}
+N 1760 560 1760 590 {}
+N 1760 590 1760 710 {}
+N 1760 60 1760 310 {}
+N 1760 710 1760 800 {}
+N 1760 800 -200 800 {}
+N 320 -30 320 -60 {}
+N 320 -60 480 -60 {}
+N 320 190 480 190 {}
+N 320 220 320 190 {}
+N 320 280 320 310 {}
+N 320 30 320 60 {}
+N 320 310 480 310 {}
+N 320 440 480 440 {}
+N 320 470 320 440 {}
+N 320 530 320 560 {}
+N 320 560 480 560 {}
+N 320 590 480 590 {}
+N 320 60 480 60 {}
+N 320 620 320 590 {}
+N 320 680 320 710 {}
+N 320 710 480 710 {}
+N 480 -30 480 -60 {}
+N 480 -60 640 -60 {}
+N 480 190 640 190 {}
+N 480 220 480 190 {}
+N 480 280 480 310 {}
+N 480 30 480 60 {}
+N 480 310 640 310 {}
+N 480 440 640 440 {}
+N 480 470 480 440 {}
+N 480 530 480 560 {}
+N 480 560 640 560 {}
+N 480 590 640 590 {}
+N 480 60 640 60 {}
+N 480 620 480 590 {}
+N 480 680 480 710 {}
+N 480 710 640 710 {}
+N 640 -30 640 -60 {}
+N 640 -60 800 -60 {}
+N 640 190 800 190 {}
+N 640 220 640 190 {}
+N 640 280 640 310 {}
+N 640 30 640 60 {}
+N 640 310 800 310 {}
+N 640 440 800 440 {}
+N 640 470 640 440 {}
+N 640 530 640 560 {}
+N 640 560 800 560 {}
+N 640 590 800 590 {}
+N 640 60 800 60 {}
+N 640 620 640 590 {}
+N 640 680 640 710 {}
+N 640 710 800 710 {}
+N 800 -30 800 -60 {}
+N 800 -60 960 -60 {}
+N 800 190 960 190 {}
+N 800 220 800 190 {}
+N 800 280 800 310 {}
+N 800 30 800 60 {}
+N 800 310 960 310 {}
+N 800 440 960 440 {}
+N 800 470 800 440 {}
+N 800 530 800 560 {}
+N 800 560 960 560 {}
+N 800 590 960 590 {}
+N 800 60 960 60 {}
+N 800 620 800 590 {}
+N 800 680 800 710 {}
+N 800 710 960 710 {}
+N 960 -30 960 -60 {}
+N 960 -60 1120 -60 {}
+N 960 190 1120 190 {}
+N 960 220 960 190 {}
+N 960 280 960 310 {}
+N 960 30 960 60 {}
+N 960 310 1120 310 {}
+N 960 440 1120 440 {}
+N 960 470 960 440 {}
+N 960 530 960 560 {}
+N 960 560 1120 560 {}
+N 960 590 1120 590 {}
+N 960 60 1120 60 {}
+N 960 620 960 590 {}
+N 960 680 960 710 {}
+N 960 710 1120 710 {}
