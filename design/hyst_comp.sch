@@ -4,166 +4,284 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p_inp lab=inp}
-C {ipin.sym} -400 40 0 0 {name=p_inn lab=inn}
-C {opin.sym} -400 80 0 0 {name=p_out lab=out}
-C {ipin.sym} -400 120 0 0 {name=p_en lab=en}
-C {iopin.sym} -400 160 0 0 {name=p_ibias lab=ibias}
-C {iopin.sym} -400 200 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
-T {input pair on the bank leg} 0 -140 0 0 0.3 0.3 {}
-T {The bank leg sinks the 16 nA tail directly from ibias, so the cell needs no bias branch of its own.} 0 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l1 lab=left}
-C {lab_pin.sym} 80 200 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 120 230 0 1 {name=l3 lab=ibias}
-C {lab_pin.sym} 120 200 0 1 {name=l4 lab=vss}
-T {input pair, W/L 2 for weak inversion} 40 250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l5 lab=right}
-C {lab_pin.sym} 380 200 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 420 230 0 1 {name=l7 lab=ibias}
-C {lab_pin.sym} 420 200 0 1 {name=l8 lab=vss}
-T {input pair} 340 250 0 0 0.16 0.16 {}
-T {latch load} 0 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 500 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 530 0 1 {name=l9 lab=left}
-C {lab_pin.sym} 80 500 0 0 {name=l10 lab=left}
-C {lab_pin.sym} 120 470 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 120 500 0 1 {name=l12 lab=vdd}
-T {diode load, long so VSG stays near 0.3 V} 40 550 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 530 0 1 {name=l13 lab=right}
-C {lab_pin.sym} 380 500 0 0 {name=l14 lab=right}
-C {lab_pin.sym} 420 470 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 420 500 0 1 {name=l16 lab=vdd}
-T {diode load} 340 550 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=M5 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 530 0 1 {name=l17 lab=right}
-C {lab_pin.sym} 680 500 0 0 {name=l18 lab=left}
-C {lab_pin.sym} 720 470 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 720 500 0 1 {name=l20 lab=vdd}
-T {latch, wider than the diode by the hysteresis ratio} 640 550 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=M6 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 530 0 1 {name=l21 lab=left}
-C {lab_pin.sym} 980 500 0 0 {name=l22 lab=right}
-C {lab_pin.sym} 1020 470 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 1020 500 0 1 {name=l24 lab=vdd}
-T {latch, same as M5} 940 550 0 0 0.16 0.16 {}
-T {pMOS loads keep the latch devices saturated. nMOS loads sit at VGS near 0.1 V here and lose the hysteresis.} 0 660 0 0 0.2 0.2 {}
-T {current output stage} 1300 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M7 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 1 {name=l25 lab=mirror}
-C {lab_pin.sym} 1380 0 0 0 {name=l26 lab=left}
-C {lab_pin.sym} 1420 -30 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1420 0 0 1 {name=l28 lab=vdd}
-T {copies the left load current} 1340 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 30 0 1 {name=l29 lab=stage}
-C {lab_pin.sym} 1680 0 0 0 {name=l30 lab=right}
-C {lab_pin.sym} 1720 -30 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1720 0 0 1 {name=l32 lab=vdd}
-T {copies the right load current} 1640 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l33 lab=mirror}
-C {lab_pin.sym} 1380 300 0 0 {name=l34 lab=mirror}
-C {lab_pin.sym} 1420 330 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1420 300 0 1 {name=l36 lab=vss}
-T {output mirror} 1340 350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l37 lab=stage}
-C {lab_pin.sym} 1680 300 0 0 {name=l38 lab=mirror}
-C {lab_pin.sym} 1720 330 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1720 300 0 1 {name=l40 lab=vss}
-T {output mirror} 1640 350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=stage}
-C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=en_b}
-C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
-T {parks the stage low when off, short to leak little} 1940 350 0 0 0.16 0.16 {}
-T {output buffer and gating} 1300 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MEp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 730 0 1 {name=l45 lab=en_b}
-C {lab_pin.sym} 1380 700 0 0 {name=l46 lab=en}
-C {lab_pin.sym} 1420 670 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 1420 700 0 1 {name=l48 lab=vdd}
-T {enable inverter} 1340 750 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MEn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 1 {name=l49 lab=en_b}
-C {lab_pin.sym} 1380 900 0 0 {name=l50 lab=en}
-C {lab_pin.sym} 1420 930 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1420 900 0 1 {name=l52 lab=vss}
-T {enable inverter} 1340 950 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=MI1p l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 730 0 1 {name=l53 lab=sharp}
-C {lab_pin.sym} 1680 700 0 0 {name=l54 lab=stage}
-C {lab_pin.sym} 1720 670 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1720 700 0 1 {name=l56 lab=vdd}
-T {squares the slow stage edge} 1640 750 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 900 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 870 0 1 {name=l57 lab=sharp}
-C {lab_pin.sym} 1680 900 0 0 {name=l58 lab=stage}
-C {lab_pin.sym} 1720 930 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1720 900 0 1 {name=l60 lab=vss}
-T {squares the slow stage edge} 1640 950 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 700 0 0 {name=MI2p l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 730 0 1 {name=l61 lab=low_when_high}
-C {lab_pin.sym} 1980 700 0 0 {name=l62 lab=sharp}
-C {lab_pin.sym} 2020 670 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 2020 700 0 1 {name=l64 lab=vdd}
-T {second inverter} 1940 750 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MI2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l65 lab=low_when_high}
-C {lab_pin.sym} 1980 900 0 0 {name=l66 lab=sharp}
-C {lab_pin.sym} 2020 930 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2020 900 0 1 {name=l68 lab=vss}
-T {second inverter} 1940 950 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=MO1p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 730 0 1 {name=l69 lab=nor_mid}
-C {lab_pin.sym} 2280 700 0 0 {name=l70 lab=en_b}
-C {lab_pin.sym} 2320 670 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 2320 700 0 1 {name=l72 lab=vdd}
-T {output nor, series pMOS twice as wide} 2240 750 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 900 0 0 {name=MO2p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 930 0 1 {name=l73 lab=out}
-C {lab_pin.sym} 2280 900 0 0 {name=l74 lab=low_when_high}
-C {lab_pin.sym} 2320 870 0 1 {name=l75 lab=nor_mid}
-C {lab_pin.sym} 2320 900 0 1 {name=l76 lab=vdd}
-T {output nor} 2240 950 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 900 0 0 {name=MO1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 870 0 1 {name=l77 lab=out}
-C {lab_pin.sym} 2580 900 0 0 {name=l78 lab=en_b}
-C {lab_pin.sym} 2620 930 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 2620 900 0 1 {name=l80 lab=vss}
-T {output nor, holds out low when off} 2540 950 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 900 0 0 {name=MO2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 870 0 1 {name=l81 lab=out}
-C {lab_pin.sym} 2880 900 0 0 {name=l82 lab=low_when_high}
-C {lab_pin.sym} 2920 930 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 2920 900 0 1 {name=l84 lab=vss}
-T {output nor} 2840 950 0 0 0.16 0.16 {}
-T {Logic nMOS are minimum length and logic pMOS 0.5 um long, which gives the lowest leakage in this kit.} 1300 1060 0 0 0.2 0.2 {}
-C {capa.sym} 2600 1250 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 1220 0 1 {name=l85 lab=out}
-C {lab_pin.sym} 2600 1280 0 1 {name=l86 lab=vss}
-T {estimated wire load to meter_power} 2540 1300 0 0 0.16 0.16 {}
-T {Cw capacitors are estimated wire loads.} 2300 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 2280 300 0 0 {name=l88 lab=en}
-C {lab_pin.sym} 2320 330 0 1 {name=l89 lab=ibias}
-C {lab_pin.sym} 2320 300 0 1 {name=l90 lab=vdd}
-T {parks the tail at vdd when off so that the pair is cut off; without it the tail floats and the channel DC point fails at ss_cold} 2240 350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MOl l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 270 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 2580 300 0 0 {name=l92 lab=en}
-C {lab_pin.sym} 2620 330 0 1 {name=l93 lab=left}
-C {lab_pin.sym} 2620 300 0 1 {name=l94 lab=vdd}
-T {parks left at vdd when off; the unbiased latch has no unique DC point} 2540 350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 300 0 0 {name=MOr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 270 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 2880 300 0 0 {name=l96 lab=en}
-C {lab_pin.sym} 2920 330 0 1 {name=l97 lab=right}
-C {lab_pin.sym} 2920 300 0 1 {name=l98 lab=vdd}
-T {parks right at vdd when off, same as MOl to keep the pair balanced} 2840 350 0 0 0.16 0.16 {}
+C {ipin.sym} -600 0 0 0 {name=p_inp lab=inp}
+C {ipin.sym} -600 200 0 0 {name=p_inn lab=inn}
+C {opin.sym} 2100 0 0 0 {name=p_out lab=out}
+C {ipin.sym} -600 360 0 0 {name=p_en lab=en}
+C {iopin.sym} -600 60 0 1 {name=p_ibias lab=ibias}
+C {iopin.sym} -600 -300 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} -600 480 0 1 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 1 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 1 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=M5 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M7 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 1 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 290 0 0 {name=MEp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 430 0 0 {name=MEn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -70 0 0 {name=MI1p l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 70 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -70 0 0 {name=MI2p l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 70 0 0 {name=MI2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -180 0 0 {name=MO1p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MO2p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 60 0 0 {name=MO1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=MO2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 2000 30 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 110 2 1 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 0 {name=MOl l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 1 {name=MOr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch load} -200 -560 0 0 0.3 0.3 {}
+T {pMOS loads keep the latch devices saturated. nMOS loads sit at VGS near 0.1 V here and lose the hysteresis.} -200 -520 0 0 0.2 0.2 {}
+T {diode load, long so VSG stays near 0.3 V} -100 -250 0 0 0.16 0.16 {}
+T {latch, wider than the diode by the hysteresis ratio} 140 -420 0 0 0.16 0.16 {}
+T {latch, same as M5} 360 -400 0 0 0.16 0.16 {}
+T {diode load} 560 -250 0 0 0.16 0.16 {}
+T {input pair on the bank leg} -200 -640 0 0 0.3 0.3 {}
+T {The bank leg sinks the 16 nA tail directly from ibias, so the cell needs no bias branch of its own.} -200 -600 0 0 0.2 0.2 {}
+T {input pair, W/L 2 for weak inversion} -100 40 0 0 0.16 0.16 {}
+T {input pair} 560 40 0 0 0.16 0.16 {}
+T {parks the tail at vdd when off so that the pair is cut off; without it the tail floats and the channel DC point fails at ss_cold} 200 240 0 0 0.16 0.16 {}
+T {parks left at vdd when off; the unbiased latch has no unique DC point} -500 -250 0 0 0.16 0.16 {}
+T {parks right at vdd when off, same as MOl to keep the pair balanced} 560 -460 0 0 0.16 0.16 {}
+T {current output stage} 860 -640 0 0 0.3 0.3 {}
+T {copies the right load current} 860 -420 0 0 0.16 0.16 {}
+T {copies the left load current} 1080 -380 0 0 0.16 0.16 {}
+T {output mirror} 820 140 0 0 0.16 0.16 {}
+T {output mirror} 1080 160 0 0 0.16 0.16 {}
+T {parks the stage low when off, short to leak little} 560 160 0 0 0.16 0.16 {}
+T {output buffer and gating} 1240 -640 0 0 0.3 0.3 {}
+T {Logic nMOS are minimum length and logic pMOS 0.5 um long, which gives the lowest leakage in this kit.} 1240 -600 0 0 0.2 0.2 {}
+T {squares the slow stage edge} 1240 -140 0 0 0.16 0.16 {}
+T {squares the slow stage edge} 1240 130 0 0 0.16 0.16 {}
+T {second inverter} 1440 -160 0 0 0.16 0.16 {}
+T {second inverter} 1440 150 0 0 0.16 0.16 {}
+T {output nor, series pMOS twice as wide} 1740 -260 0 0 0.16 0.16 {}
+T {output nor} 1740 -20 0 0 0.16 0.16 {}
+T {output nor} 1620 140 0 0 0.16 0.16 {}
+T {output nor, holds out low when off} 1800 140 0 0 0.16 0.16 {}
+T {estimated wire load to meter_power} 1960 -100 0 0 0.16 0.16 {}
+T {Cw capacitors are estimated wire loads.} 1240 560 0 0 0.2 0.2 {}
+T {enable inverter} -300 250 0 0 0.16 0.16 {}
+T {enable inverter} -300 420 0 0 0.16 0.16 {}
+C {lab_pin.sym} 140 0 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 0 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 160 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 110 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 110 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} -200 -200 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} 800 -200 0 1 {name=l7 sig_type=std_logic lab=en}
+C {lab_pin.sym} 660 100 0 0 {name=l8 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1660 -180 0 0 {name=l9 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1820 60 0 0 {name=l10 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1780 -60 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 360 0 1 {name=l12 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -80 240 1 0 {name=l13 sig_type=std_logic lab=vdd}
+N -110 -200 -110 -300 {}
+N -110 -300 20 -300 {}
+N -120 290 -140 290 {}
+N -140 -120 -40 -120 {}
+N -140 -170 -140 -120 {}
+N -140 -200 -110 -200 {}
+N -140 -230 -140 -300 {}
+N -140 -300 -110 -300 {}
+N -140 290 -140 360 {}
+N -140 360 -140 430 {}
+N -140 430 -120 430 {}
+N -180 -200 -200 -200 {}
+N -20 -200 -40 -200 {}
+N -40 -120 20 -120 {}
+N -40 -200 -40 -120 {}
+N -50 240 -80 240 {}
+N -50 290 -50 240 {}
+N -50 430 -50 480 {}
+N -50 480 720 480 {}
+N -600 -300 -140 -300 {}
+N -600 0 40 0 {}
+N -600 200 600 200 {}
+N -600 360 -140 360 {}
+N -600 480 -80 480 {}
+N -600 60 80 60 {}
+N -80 260 -80 240 {}
+N -80 290 -50 290 {}
+N -80 320 -80 360 {}
+N -80 360 -80 400 {}
+N -80 360 0 360 {}
+N -80 430 -50 430 {}
+N -80 460 -80 480 {}
+N -80 480 -50 480 {}
+N 100 -120 220 -120 {}
+N 100 -80 100 -120 {}
+N 1060 -200 1080 -200 {}
+N 1060 -260 1060 -200 {}
+N 1060 100 1060 40 {}
+N 1060 40 1120 40 {}
+N 1080 100 1060 100 {}
+N 1120 -170 1120 40 {}
+N 1120 -200 1150 -200 {}
+N 1120 -230 1120 -300 {}
+N 1120 -300 1150 -300 {}
+N 1120 100 1150 100 {}
+N 1120 130 1120 480 {}
+N 1120 40 1120 70 {}
+N 1120 480 1150 480 {}
+N 1150 -200 1150 -300 {}
+N 1150 -300 1320 -300 {}
+N 1150 100 1150 480 {}
+N 1150 480 1320 480 {}
+N 1260 -70 1260 0 {}
+N 1260 0 1260 70 {}
+N 1260 70 1280 70 {}
+N 1280 -70 1260 -70 {}
+N 1320 -100 1320 -300 {}
+N 1320 -300 1350 -300 {}
+N 1320 -40 1320 0 {}
+N 1320 -70 1350 -70 {}
+N 1320 0 1320 40 {}
+N 1320 0 1460 0 {}
+N 1320 100 1320 480 {}
+N 1320 480 1350 480 {}
+N 1320 70 1350 70 {}
+N 1350 -300 1520 -300 {}
+N 1350 -70 1350 -300 {}
+N 1350 480 1520 480 {}
+N 1350 70 1350 480 {}
+N 1460 -70 1460 0 {}
+N 1460 0 1460 70 {}
+N 1460 70 1480 70 {}
+N 1480 -70 1460 -70 {}
+N 150 -100 500 -100 {}
+N 150 -200 150 -100 {}
+N 1520 -100 1520 -300 {}
+N 1520 -300 1550 -300 {}
+N 1520 -40 1520 0 {}
+N 1520 -70 1550 -70 {}
+N 1520 0 1520 40 {}
+N 1520 0 1640 0 {}
+N 1520 100 1520 480 {}
+N 1520 480 1550 480 {}
+N 1520 70 1550 70 {}
+N 1550 -300 1720 -300 {}
+N 1550 -70 1550 -300 {}
+N 1550 480 1720 480 {}
+N 1550 70 1550 480 {}
+N 1640 -60 1680 -60 {}
+N 1640 0 1640 -60 {}
+N 1640 0 1640 60 {}
+N 1640 60 1680 60 {}
+N 1680 -180 1660 -180 {}
+N 1720 -150 1720 -90 {}
+N 1720 -180 1750 -180 {}
+N 1720 -210 1720 -300 {}
+N 1720 -30 1720 0 {}
+N 1720 -300 1750 -300 {}
+N 1720 -60 1780 -60 {}
+N 1720 0 1720 30 {}
+N 1720 0 1880 0 {}
+N 1720 480 1750 480 {}
+N 1720 60 1750 60 {}
+N 1720 90 1720 480 {}
+N 1750 -180 1750 -300 {}
+N 1750 480 1880 480 {}
+N 1750 60 1750 480 {}
+N 180 -200 150 -200 {}
+N 1840 60 1820 60 {}
+N 1880 0 1880 30 {}
+N 1880 0 2000 0 {}
+N 1880 480 1910 480 {}
+N 1880 60 1910 60 {}
+N 1880 90 1880 480 {}
+N 1910 480 2000 480 {}
+N 1910 60 1910 480 {}
+N 20 -120 20 -170 {}
+N 20 -120 80 -120 {}
+N 20 -200 50 -200 {}
+N 20 -230 20 -300 {}
+N 20 -300 50 -300 {}
+N 2000 0 2100 0 {}
+N 2000 60 2000 480 {}
+N 220 -120 220 -170 {}
+N 220 -200 250 -200 {}
+N 220 -230 220 -300 {}
+N 220 -300 250 -300 {}
+N 250 -200 250 -300 {}
+N 250 -300 350 -300 {}
+N 260 110 240 110 {}
+N 300 110 360 110 {}
+N 300 140 300 160 {}
+N 300 60 520 60 {}
+N 300 80 300 60 {}
+N 350 -200 350 -300 {}
+N 350 -300 380 -300 {}
+N 380 -120 500 -120 {}
+N 380 -170 380 -120 {}
+N 380 -200 350 -200 {}
+N 380 -230 380 -300 {}
+N 380 -300 550 -300 {}
+N 420 -200 450 -200 {}
+N 450 -200 450 -260 {}
+N 450 -200 450 -80 {}
+N 450 -260 1060 -260 {}
+N 450 -80 100 -80 {}
+N 50 -200 50 -300 {}
+N 50 -300 220 -300 {}
+N 500 -100 500 -120 {}
+N 500 -120 520 -120 {}
+N 520 -120 580 -120 {}
+N 520 -30 520 -120 {}
+N 520 0 460 0 {}
+N 520 60 520 30 {}
+N 550 -200 550 -300 {}
+N 550 -300 580 -300 {}
+N 580 -120 580 -170 {}
+N 580 -200 550 -200 {}
+N 580 -230 580 -300 {}
+N 580 -300 710 -300 {}
+N 600 0 560 0 {}
+N 600 200 600 0 {}
+N 620 -200 640 -200 {}
+N 640 -120 580 -120 {}
+N 640 -120 740 -120 {}
+N 640 -200 640 -120 {}
+N 680 100 660 100 {}
+N 710 -200 710 -300 {}
+N 710 -300 740 -300 {}
+N 720 0 720 70 {}
+N 720 100 750 100 {}
+N 720 130 720 480 {}
+N 720 480 750 480 {}
+N 740 -120 860 -120 {}
+N 740 -170 740 -120 {}
+N 740 -200 710 -200 {}
+N 740 -230 740 -300 {}
+N 740 -300 920 -300 {}
+N 750 100 750 480 {}
+N 750 480 890 480 {}
+N 780 -200 800 -200 {}
+N 80 -120 100 -120 {}
+N 80 -30 80 -120 {}
+N 80 0 140 0 {}
+N 80 30 80 60 {}
+N 80 60 300 60 {}
+N 860 -120 860 -200 {}
+N 860 -200 880 -200 {}
+N 890 100 890 480 {}
+N 890 480 920 480 {}
+N 920 -170 920 0 {}
+N 920 -200 950 -200 {}
+N 920 -230 920 -300 {}
+N 920 -300 950 -300 {}
+N 920 0 1260 0 {}
+N 920 0 720 0 {}
+N 920 0 920 70 {}
+N 920 100 890 100 {}
+N 920 130 920 480 {}
+N 920 480 1120 480 {}
+N 950 -200 950 -300 {}
+N 950 -300 1120 -300 {}
+N 960 100 1060 100 {}
