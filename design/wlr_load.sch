@@ -22,12 +22,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=M9c l=1u w=5u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 320 0 0 {name=M10a l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 320 0 0 {name=M10b l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 160 0 0 {name=M11a l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pmos mirrors} -100 -520 0 0 0.4 0.4 {}
+T {pmos mirrors} -560 -175 0 0 0.4 0.4 {}
 T {mirror, matching against pole} -200 -125 0 0 0.16 0.16 {}
 T {top, sets M6a VDS; its gate loads the mirror pole} -300 35 0 0 0.16 0.16 {}
 T {mirror, matching against pole} 840 -125 0 0 0.16 0.16 {}
 T {top, sets M6b VDS; its gate loads the mirror pole} 840 35 0 0 0.16 0.16 {}
-T {pmos copies and cascodes} 220 -520 0 0 0.4 0.4 {}
+T {pmos tops} -560 -15 0 0 0.4 0.4 {}
+T {pmos cascodes} 290 -95 0 0 0.4 0.4 {}
 T {copy of M6b} 280 -125 0 0 0.16 0.16 {}
 T {cascode, same VDS on M8b as M8a} 280 35 0 0 0.16 0.16 {}
 T {copy of M6a} 520 -125 0 0 0.16 0.16 {}
