@@ -31,7 +31,7 @@ T {two 10/2.5 fingers make W/L 8, weak inversion and area for flicker} 1040 -52 
 T {bump} 360 -480 0 0 0.4 0.4 {}
 T {half the arm width sets VL} 380 -52 0 0 0.16 0.16 {}
 T {half the arm width sets VL} 580 -52 0 0 0.16 0.16 {}
-T {half the arm width sets VL} 380 130 0 0 0.16 0.16 {}
+T {half the arm width sets VL} 380 150 0 0 0.16 0.16 {}
 T {half the arm width sets VL} 600 180 0 0 0.16 0.16 {}
 T {degeneration} 60 340 0 0 0.4 0.4 {}
 T {1/20 stays above 3.5 UT at ff 70 C} 60 310 0 0 0.16 0.16 {}
