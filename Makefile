@@ -10,7 +10,7 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png flow clean
+.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png logic flow clean
 
 all: netlists rtl layout
 
@@ -47,6 +47,10 @@ layout-png: doc/filter_core_layout.png
 
 doc/filter_core_layout.png: build/layout/filter_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# the meter's Icarus benches; the bench around the model needs model/
+logic:
+	tclsh scripts/logic.tcl
 
 # the meter through the kit's ORFS flow into build/flow
 flow:
