@@ -394,3 +394,120 @@ Ten mismatch samples of test mode
    −2.47 % to +2.04 % (mean −0.03 %, sigma 1.32 %), code_err_counts from
    −1.46 to +1.01 and t_code_ms from 2.85 to 3.74 ms. Every one of the 10
    samples is within its limits. ff_hot was not run on this circuit.
+
+Test-mode meter
+---------------
+
+f0_meter is checked in Icarus by two testbenches and placed and routed by
+the kit's ORFS flow. ``make logic`` (scripts/logic.tcl) runs both
+testbenches, and ``make flow`` (flow/run.tcl) runs the flow into build/flow
+and reads its figures. Both are command benches of signoff/shrellow.toml
+(logic and flow).
+
+Logic benches
+   benches/f0_meter_tb.sv runs the real-number model (model/) with the meter
+   inside it, one model for each case, each with its own clock phase. The
+   bench records the comparator's edges and counts the clock cycles between
+   them, and from these it works out every code that the meter should send.
+   It reads every frame from sdo at the falling clock edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - What is checked
+      * - TAU_SCALE 0.62 to 1.50, nine models
+        - every code within ±1 count of (Nrise + Nfall + 1) / 2 counted by
+          the bench, the first window on the second rising edge of the
+          session, later windows following at once, sdo_valid high for
+          exactly 10 cycles
+      * - cmp forced low
+        - one frame of 1023, 560 to 570 cycles after test rises
+      * - test high at time 0, reset released 5.7 µs after a rising clock edge
+        - codes as above, no unknown on sdo or sdo_valid
+      * - test low throughout, cmp forced to toggle at up to 200 kHz
+        - sdo and sdo_valid stay low
+      * - test falls three cycles into the first frame and returns 1 ms later
+        - sdo and sdo_valid low at once and while test is low, a fresh first
+          code after the return
+
+   The first codes run from 95 (2115 Hz at TAU_SCALE 1.50) to 253 (793 Hz
+   at 0.62), and 144 (1387 Hz) at 1.0. The oscillation slows as it grows,
+   so the later codes of each case climb (144 to 172 at 1.0 by 9 ms).
+
+   benches/f0_meter_reset_tb.sv powers the meter up with every flop, rst_n
+   and cmp unknown, then asserts and releases reset four times: released
+   mid-cycle with cmp low, on a falling edge with cmp high, at the rising edge
+   itself with cmp toggling at 1.4 kHz, and 1 ns after a rising edge with cmp
+   toggling every 4.9 cycles. Each release is followed by 600 cycles, which
+   covers the watchdog frame. Every cycle after the first assertion (2528 in
+   all) is checked just after its rising edge and at its falling edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Result
+      * - failures
+        - 0
+      * - reset_unknowns
+        - 0
+
+   Both come from ``signoff sim signoff/shrellow.toml logic --corner tt``
+   with the model of that time copied into model/. Without model/ the
+   script stops, so the logic rows stay on the pending list until the model
+   is in the tree.
+
+Flow
+   flow/config.mk runs f0_meter through the stock ORFS flow for ihp-sg13g2
+   with both Liberty corners (slow at 1.08 V, 125 C and fast at 1.32 V,
+   −40 C), a hold margin of 0.1 ns, clock-tree clusters of 8 and buffers
+   100 µm apart, tracks on the cells' 0.48 × 0.42 µm grid, a routing
+   adjustment of 0.3, fill cells only (sg13g2_fill_1 and sg13g2_fill_2, no
+   decaps, design review DR3), two threads and a fixed detailed-route seed.
+   The SDC bounds cmp and rst_n at 1 µs from the pin and drops their hold
+   checks, because both are synchronised before use. After the flow, each
+   Liberty is loaded alone on the routed database with its SPEF and a 5 %
+   derate, and the typical Liberty gives the leakage.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Result
+      * - route_violations
+        - 0
+      * - slack_slow_ns (worst of setup and hold)
+        - 0.3649 (hold)
+      * - slack_fast_ns (worst of setup and hold)
+        - 0.0955 (hold)
+      * - leakage_nw, typical Liberty (1.2 V, 25 C)
+        - 93.9
+      * - run time
+        - 104 s (``signoff sim ... flow``), 94 s alone
+
+   The die is 184.5 µm square. The routed meter holds 72 flip-flops,
+   17 clock buffers, 8 clock inverters, 41 buffers added by repair (at the
+   ports, for fanout and for hold) and 301 other cells. Setup is far from
+   binding at 100 kHz. The smallest setup slack, 998.4 ns at slow, is the
+   1 µs bound from rst_n to the flops' asynchronous clears, and the
+   smallest hold slack at fast, 0.0955 ns, is on the counters' flops.
+
+Planted fault
+   tests/faults/frame_one_bit_long.patch loads the shift counter with 10 in
+   place of 9, so every frame is 11 cycles long. With the model in model/,
+   the faults check of ``signoff run`` catches it by spec:logic_bench, with
+   90 failures (an 11-cycle frame and a doubled code for each frame).
+
+Leakage of the meter above the review's estimate
+   The design review (DR3) put the leakage of the meter's flops and gates at
+   about 26 nW. The routed meter gives 93.9 nW at the typical Liberty, of
+   which 35.6 nW is in the flip-flops, 46.0 nW in the logic and buffers and
+   12.3 nW in the clock tree. The meter's rail is switched off outside test
+   mode, so this does not reach the power row, but it is the figure to list
+   beside the power row in the datasheet.
+
+``$isunknown`` of a concatenation in Icarus 13
+   ``$isunknown({sdo, sdo_valid})`` returned 1 with both outputs at 0, and
+   the first logic bench reported unknown outputs in every case. The
+   testbenches take ``$isunknown`` of a vector assigned from the outputs.

@@ -104,6 +104,8 @@ make test                # unit tests, then signoff run, whole, and the pending 
 make testmode-mismatch   # testmode over 10 mismatch samples at tt and ff_hot
 make crossings           # the specification's crossings, outside CI
 make layout-png          # doc/filter_core_layout.png from the GDS
+make logic               # the meter's Icarus benches (needs the model in model/)
+make flow                # the meter through the kit's ORFS flow into build/flow
 ```
 
 `make` alone netlists the leaf cells into build/xschem, compiles the meter
@@ -136,9 +138,10 @@ bench of signoff/shrellow.toml simulates that extracted netlist.
 |---|---|
 | design/ | leaf cells (xschem), filter_core.spice, biquad.spice, shrellow.spice, the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
-| benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone and core_ac of the core alone |
+| flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
+| benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone, and the meter's Icarus testbenches |
 | layout/ | one Magic Tcl script per drawn cell and their shared procedures |
-| scripts/ | Tcl for the command benches (testmode, thd), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes and a picture of the filter core layout (`make layout-png`) |
