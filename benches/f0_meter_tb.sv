@@ -10,7 +10,8 @@ module meter_case #(
     parameter real CLK_PHASE = 0.0,    // first rising clock edge, ns
     parameter real TEST_AT = 0.0,      // test rises, ns, or never when negative
     parameter bit CMP_LOW = 1'b0,      // comparator forced low
-    parameter bit DROP_TEST = 1'b0     // test falls three cycles into the first frame, then returns
+    parameter bit DROP_TEST = 1'b0,    // test falls three cycles into the first frame, then returns
+    parameter real CMP_PERIOD = 0.0    // comparator forced to this period from 300 us after test rises, ns
 ) (
     input  logic done,
     output int   failures
@@ -68,35 +69,49 @@ module meter_case #(
 
     initial if (CMP_LOW) force model.cmp = 1'b0;
 
+    initial if (CMP_PERIOD > 0.0) begin
+        force model.cmp = cmp_drive;
+        wait (test === 1'b1);
+        #(300_000.0);
+        forever begin
+            cmp_drive = 1'b1;
+            #(CMP_PERIOD / 2) cmp_drive = 1'b0;
+            #(CMP_PERIOD / 2);
+        end
+    end
+
     // sessions of test mode
     int sessions = 0;
-    real session_start;
+    real session_start = 0.0;
     real rise_time[MAX_EDGES];
     real fall_time[MAX_EDGES];
     int rises, falls;
     int frames_in_session;
     int measured_codes = 0;
     int watchdog_codes = 0;
-    int last_window_end;
+    int last_window_end = -1;
 
-    initial begin
-        if (TEST_AT == 0.0) test = 1'b1;
-        else if (TEST_AT > 0.0) #(TEST_AT) test = 1'b1;
-        else begin
-            force model.cmp = cmp_drive;
-            cmp_half_period = 357_000.0;
-            #(3_000_000.0) cmp_half_period = 48_770.0;
-            #(2_000_000.0) cmp_half_period = 2_500.0;
-        end
-    end
-
-    always @(posedge test) begin
+    task automatic raise_test();
+        test = 1'b1;
         sessions++;
         session_start = $realtime;
         rises = 0;
         falls = 0;
         frames_in_session = 0;
         last_window_end = -1;
+    endtask
+
+    // A rise at time 0 waits until every process has started, so that the
+    // model's meter_power sees it.
+    initial begin
+        if (TEST_AT == 0.0) #0 raise_test();
+        else if (TEST_AT > 0.0) #(TEST_AT) raise_test();
+        else begin
+            force model.cmp = cmp_drive;
+            cmp_half_period = 357_000.0;
+            #(3_000_000.0) cmp_half_period = 48_770.0;
+            #(2_000_000.0) cmp_half_period = 2_500.0;
+        end
     end
 
     always @(cmp) if (test) begin
@@ -158,7 +173,7 @@ module meter_case #(
         #(DROP_TIME);
         cmp_half_period = 0.0;
         release model.cmp;
-        @(negedge clk) #(1_234.0) test = 1'b1;
+        @(negedge clk) #(1_234.0) raise_test();
     end
 
     task automatic check_frame();
@@ -171,6 +186,16 @@ module meter_case #(
         if (frame_bits != CODE_BITS)
             fail($sformatf("sdo_valid high for %0d cycles", frame_bits));
 
+        // The watchdog frame is the first of its session and comes 560
+        // cycles after the reset release, 20 us after test rises.
+        if (frame_code == CODE_MAX && frames_in_session == 1
+                && cycles >= WATCHDOG_CYCLES && cycles <= WATCHDOG_CYCLES + 10) begin
+            watchdog_codes++;
+            last_window_end = -1;
+            $display("%s: code %0d after %0d cycles of test mode, from the watchdog", NAME, frame_code, cycles);
+            return;
+        end
+
         // closing falling edge: the last one before the load
         closing_fall = -1;
         for (int i = 0; i < falls; i++) if (fall_time[i] < frame_load) closing_fall = i;
@@ -179,16 +204,8 @@ module meter_case #(
             for (int i = 0; i < rises; i++) if (rise_time[i] < fall_time[closing_fall]) closing_rise = i;
         opening_fall = closing_fall - 2;
         opening_rise = closing_rise - 2;
-
         if (opening_fall < 0 || opening_rise < 0) begin
-            watchdog_codes++;
-            $display("%s: code %0d after %0d cycles of test mode, no window", NAME, frame_code, cycles);
-            if (frame_code != CODE_MAX)
-                fail($sformatf("code %0d with no closed window, 1023 expected", frame_code));
-            if (frames_in_session != 1)
-                fail("second watchdog frame");
-            if (cycles < WATCHDOG_CYCLES || cycles > WATCHDOG_CYCLES + 10)
-                fail($sformatf("watchdog frame %0d cycles after test rose", cycles));
+            fail($sformatf("code %0d after %0d cycles with no closed window", frame_code, cycles));
             return;
         end
 
@@ -205,10 +222,14 @@ module meter_case #(
         if (frame_code < expected - 1 || frame_code > expected + 1)
             fail($sformatf("code %0d against %0d counted from the comparator", frame_code, expected));
 
-        // The first window ignores the first rising edge, later ones follow at once.
-        if (frames_in_session == 1 && opening_rise != 1)
+        // The first window ignores the first rising edge and later ones follow
+        // at once, so every window opens on an even rising edge of the session.
+        // A window that closes during the watchdog frame sends no code.
+        if (opening_rise % 2 != 1)
+            fail($sformatf("window opens on rising edge %0d of the session", opening_rise + 1));
+        else if (frames_in_session == 1 && opening_rise != 1)
             fail($sformatf("first window opens on rising edge %0d of the session", opening_rise + 1));
-        if (frames_in_session > 1 && opening_rise != last_window_end)
+        else if (last_window_end >= 0 && opening_rise != last_window_end)
             fail("windows do not follow at once");
         last_window_end = closing_rise;
 
@@ -225,6 +246,10 @@ module meter_case #(
             if (watchdog_codes != 1 || measured_codes != 0)
                 fail($sformatf("%0d watchdog and %0d measured codes, one watchdog code expected",
                                watchdog_codes, measured_codes));
+        end else if (CMP_PERIOD > 0.0) begin
+            if (watchdog_codes != 1 || measured_codes == 0)
+                fail($sformatf("%0d watchdog and %0d measured codes, a watchdog code and then codes expected",
+                               watchdog_codes, measured_codes));
         end else begin
             if (measured_codes == 0) fail("no measured code");
             if (watchdog_codes != 0) fail("watchdog code while the channel oscillates");
@@ -239,7 +264,7 @@ endmodule
 
 module f0_meter_tb;
 
-    localparam real RUN_TIME = 9_000_000.0;
+    localparam real RUN_TIME = 10_000_000.0;
 
     logic done = 1'b0;
 
@@ -270,6 +295,11 @@ module f0_meter_tb;
     meter_case #(.NAME("cmp_low"), .CLK_PHASE(6_543.2), .TEST_AT(50_000.0), .CMP_LOW(1'b1))
         cmp_low (.done(done), .failures(watchdog_failures));
 
+    // The first window closes five cycles into the watchdog frame.
+    int late_window_failures;
+    meter_case #(.NAME("late_window"), .CLK_PHASE(3_141.6), .TEST_AT(50_000.0), .CMP_PERIOD(1_532_900.0))
+        late_window (.done(done), .failures(late_window_failures));
+
     // power-up in test mode: the reset releases 20 us in, 5.7 us after a rising clock edge
     int power_up_failures;
     meter_case #(.NAME("power_up"), .CLK_PHASE(4_300.0), .TEST_AT(0.0))
@@ -290,7 +320,7 @@ module f0_meter_tb;
     initial begin
         #(RUN_TIME) done = 1'b1;
         #1;
-        failures = watchdog_failures + power_up_failures + test_low_failures + drop_failures;
+        failures = watchdog_failures + late_window_failures + power_up_failures + test_low_failures + drop_failures;
         foreach (code_failures[i]) failures += code_failures[i];
         $display("failures = %0d", failures);
         $finish;

@@ -155,6 +155,9 @@ module f0_meter (
             watchdog_count <= watchdog_count + 1'b1;
 
     // shift out
+    // A window that closes while a frame is going out sends no code, so that
+    // every frame stays 10 cycles long. This happens only when the first
+    // window closes within 10 cycles of the watchdog load.
     logic [CODE_BITS-1:0] shift_register;
     logic [3:0] shift_count;
 
@@ -164,7 +167,7 @@ module f0_meter (
             shift_register <= '0;
             shift_count <= '0;
             sdo_valid <= 1'b0;
-        end else if (code_ready || watchdog_expired) begin
+        end else if ((code_ready || watchdog_expired) && !sdo_valid) begin
             code_loaded <= 1'b1;
             shift_register <= code_ready ? code : CODE_MAX;
             shift_count <= 4'(CODE_BITS - 1);
