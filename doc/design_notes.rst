@@ -419,10 +419,14 @@ Logic benches
       * - TAU_SCALE 0.62 to 1.50, nine models
         - every code within ±1 count of (Nrise + Nfall + 1) / 2 counted by
           the bench, the first window on the second rising edge of the
-          session, later windows following at once, sdo_valid high for
-          exactly 10 cycles
+          session, later windows following at once, the code loaded within
+          three cycles of its closing edge, sdo_valid high for exactly
+          10 cycles
       * - cmp forced low
         - one frame of 1023, 560 to 570 cycles after test rises
+      * - cmp forced to 652 Hz from 300 µs after test rises, so that the
+          first window closes five cycles into the watchdog frame
+        - a whole frame of 1023, then measured codes
       * - test high at time 0, reset released 5.7 µs after a rising clock edge
         - codes as above, no unknown on sdo or sdo_valid
       * - test low throughout, cmp forced to toggle at up to 200 kHz
@@ -433,7 +437,8 @@ Logic benches
 
    The first codes run from 95 (2115 Hz at TAU_SCALE 1.50) to 253 (793 Hz
    at 0.62), and 144 (1387 Hz) at 1.0. The oscillation slows as it grows,
-   so the later codes of each case climb (144 to 172 at 1.0 by 9 ms).
+   so the later codes of each case climb (144 at first to 212 by 10 ms at 1.0).
+   Every case runs for 10 ms.
 
    benches/f0_meter_reset_tb.sv powers the meter up with every flop, rst_n
    and cmp unknown, then asserts and releases reset four times: released
@@ -454,7 +459,7 @@ Logic benches
         - 0
 
    Both come from ``signoff sim signoff/shrellow.toml logic --corner tt``
-   with the model of that time copied into model/. Without model/ the
+   with the model of commit 4c128cb copied into model/. Without model/ the
    script stops, so the logic rows stay on the pending list until the model
    is in the tree.
 
@@ -478,31 +483,46 @@ Flow
       * - route_violations
         - 0
       * - slack_slow_ns (worst of setup and hold)
-        - 0.3649 (hold)
+        - 0.3660 (hold)
       * - slack_fast_ns (worst of setup and hold)
-        - 0.0955 (hold)
+        - 0.0941 (hold)
       * - leakage_nw, typical Liberty (1.2 V, 25 C)
-        - 93.9
-      * - run time
-        - 104 s (``signoff sim ... flow``), 94 s alone
+        - 94.1
+      * - run time of the flow
+        - 100 s, and 102 s for the whole ``signoff sim`` of the flow bench
 
-   The die is 184.5 µm square. The routed meter holds 72 flip-flops,
-   17 clock buffers, 8 clock inverters, 41 buffers added by repair (at the
-   ports, for fanout and for hold) and 301 other cells. Setup is far from
-   binding at 100 kHz. The smallest setup slack, 998.4 ns at slow, is the
+   The die is 183.4 µm square. The routed meter holds 72 flip-flops,
+   17 clock buffers, 8 clock inverters, 45 buffers added by repair (at the
+   ports, for fanout and for hold) and 295 other cells. Setup is far from
+   binding at 100 kHz. The smallest setup slack, 998.3 ns at slow, is the
    1 µs bound from rst_n to the flops' asynchronous clears, and the
-   smallest hold slack at fast, 0.0955 ns, is on the counters' flops.
+   smallest hold slack is on the counters' flops. These figures are for the
+   meter with the frame fix below, from ``signoff sim signoff/shrellow.toml
+   flow --corner tt``.
+
+Window closing during the watchdog frame
+   With the comparator forced to 652 Hz, the first window closed five cycles
+   after the watchdog had loaded 1023. The meter loaded the measured code
+   into the shift register in the middle of the frame, so sdo_valid stayed
+   high for 16 cycles and the tester would have read 1023's first bits
+   followed by the code. The same happened with the model at TAU_SCALE 0.528
+   to 0.532 (about 630 to 680 Hz), where the first window closes near cycle
+   560. The load now waits for the end of a frame (``!sdo_valid``), and a
+   code whose window closes during a frame is not sent. The next window
+   follows at once, so its code comes two periods later. The late_window
+   case of the logic bench covers it.
 
 Planted fault
    tests/faults/frame_one_bit_long.patch loads the shift counter with 10 in
    place of 9, so every frame is 11 cycles long. With the model in model/,
-   the faults check of ``signoff run`` catches it by spec:logic_bench, with
-   90 failures (an 11-cycle frame and a doubled code for each frame).
+   ``signoff run --only faults`` on a configuration that holds only the
+   logic bench and this fault catches it by spec:logic_bench, with 113
+   failures (the length and the code of each frame).
 
 Leakage of the meter above the review's estimate
    The design review (DR3) put the leakage of the meter's flops and gates at
-   about 26 nW. The routed meter gives 93.9 nW at the typical Liberty, of
-   which 35.6 nW is in the flip-flops, 46.0 nW in the logic and buffers and
+   about 26 nW. The routed meter gives 94.1 nW at the typical Liberty, of
+   which 35.5 nW is in the flip-flops, 46.4 nW in the logic and buffers and
    12.3 nW in the clock tree. The meter's rail is switched off outside test
    mode, so this does not reach the power row, but it is the figure to list
    beside the power row in the datasheet.
