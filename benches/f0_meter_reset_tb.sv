@@ -18,13 +18,14 @@ module f0_meter_reset_tb;
     always #(CLK_PERIOD / 2) clk = ~clk;
 
     // unknown outputs
-    // Icarus 13 reads $isunknown of a concatenation as 1, so the outputs form a vector.
     // Every cycle after the first assertion of reset is checked twice, just
     // after the rising edge and at the falling edge, and counted once.
     int unknowns = 0;
     int cycles = 0;
     bit checking = 1'b0;
     bit unknown_seen;
+
+    // Icarus 13 reads $isunknown of a concatenation as 1, so the outputs form a vector.
     logic [2:0] outputs;
 
     assign outputs = {sdo, sdo_valid, hold};

@@ -489,7 +489,7 @@ Flow
       * - leakage_nw, typical Liberty (1.2 V, 25 C)
         - 94.1
       * - run time of the flow
-        - 100 s, and 102 s for the whole ``signoff sim`` of the flow bench
+        - 76 to 104 s over four runs on two threads
 
    The die is 183.4 µm square. The routed meter holds 72 flip-flops,
    17 clock buffers, 8 clock inverters, 45 buffers added by repair (at the
@@ -510,7 +510,9 @@ Window closing during the watchdog frame
    560. The load now waits for the end of a frame (``!sdo_valid``), and a
    code whose window closes during a frame is not sent. The next window
    follows at once, so its code comes two periods later. The late_window
-   case of the logic bench covers it.
+   case of the logic bench covers it. With the fix, the co-simulated
+   testmode bench at tt gives a code of 150, code_vs_period −0.526 counts
+   and code_vs_f0 +0.05 % (``signoff sim`` of the testmode bench).
 
 Planted fault
    tests/faults/frame_one_bit_long.patch loads the shift counter with 10 in

@@ -16,6 +16,17 @@ set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set results [file join $work results ihp-sg13g2 f0_meter base]
 set reports [file join $work reports ihp-sg13g2 f0_meter base]
 
+# Liberty of each corner
+set liberty(slow) sg13g2_stdcell_slow_1p08V_125C.lib
+set liberty(fast) sg13g2_stdcell_fast_1p32V_m40C.lib
+set liberty(typical) sg13g2_stdcell_typ_1p20V_25C.lib
+foreach corner [array names liberty] {
+    set liberty($corner) [file join $platform lib $liberty($corner)]
+    if {![file exists $liberty($corner)]} {
+        fail "no $corner Liberty ($liberty($corner))"
+    }
+}
+
 # flow
 # Start from an empty folder, so that no result of an earlier run is read. The
 # flow runs in its work folder because extraction writes a scratch file into
@@ -92,12 +103,7 @@ proc routed_session {name liberty commands} {
 
 set number {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
 foreach corner {slow fast} {
-    set liberty [glob -nocomplain [file join $platform lib sg13g2_stdcell_${corner}_1p*V_*C.lib]]
-    set liberty [lsearch -all -inline -regexp $liberty {_(1p08V_125C|1p32V_m40C)\.lib$}]
-    if {[llength $liberty] != 1} {
-        fail "no single $corner Liberty in the platform"
-    }
-    set text [routed_session slack_$corner [lindex $liberty 0] {
+    set text [routed_session slack_$corner $liberty($corner) {
 check_setup -verbose
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
@@ -109,7 +115,7 @@ report_worst_slack -min -digits 4
     set slack($corner) [expr {min($setup, $hold)}]
 }
 
-set text [routed_session power_typical [file join $platform lib sg13g2_stdcell_typ_1p20V_25C.lib] {
+set text [routed_session power_typical $liberty(typical) {
 report_power -digits 4
 }]
 if {![regexp -line "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)" $text -> internal switching leakage total]} {
