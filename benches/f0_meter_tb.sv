@@ -287,8 +287,8 @@ module f0_meter_tb;
         tau_1_25 (.done(done), .failures(code_failures[6]));
     meter_case #(.NAME("tau_1.38"), .TAU_SCALE(1.38), .CLK_PHASE(2_020.6), .TEST_AT(107_100.0))
         tau_1_38 (.done(done), .failures(code_failures[7]));
-    meter_case #(.NAME("tau_1.50"), .TAU_SCALE(1.50), .CLK_PHASE(8_888.8), .TEST_AT(108_800.0))
-        tau_1_50 (.done(done), .failures(code_failures[8]));
+    meter_case #(.NAME("tau_1.55"), .TAU_SCALE(1.55), .CLK_PHASE(8_888.8), .TEST_AT(108_800.0))
+        tau_1_55 (.done(done), .failures(code_failures[8]));
 
     // no oscillation: the watchdog sends 1023
     int watchdog_failures;

@@ -416,7 +416,7 @@ Logic benches
 
       * - Case
         - What is checked
-      * - TAU_SCALE 0.62 to 1.50, nine models
+      * - TAU_SCALE 0.62 to 1.55, nine models
         - every code within ±1 count of (Nrise + Nfall + 1) / 2 counted by
           the bench, the first window on the second rising edge of the
           session, later windows following at once, the code loaded within
@@ -435,9 +435,9 @@ Logic benches
         - sdo and sdo_valid low at once and while test is low, a fresh first
           code after the return
 
-   The first codes run from 95 (2115 Hz at TAU_SCALE 1.50) to 253 (793 Hz
-   at 0.62), and 144 (1387 Hz) at 1.0. The oscillation slows as it grows,
-   so the later codes of each case climb (144 at first to 212 by 10 ms at 1.0).
+   The first codes run from 93 (2144 Hz at TAU_SCALE 1.55) to 254 (786 Hz
+   at 0.62), and 147 (1361 Hz) at 1.0. The oscillation slows as it grows,
+   so the later codes of each case climb (147 at first to 199 by 10 ms at 1.0).
    Every case runs for 10 ms.
 
    benches/f0_meter_reset_tb.sv powers the meter up with every flop, rst_n
@@ -459,7 +459,7 @@ Logic benches
         - 0
 
    Both come from ``signoff sim signoff/shrellow.toml logic --corner tt``
-   with the model of commit 4c128cb copied into model/. Without model/ the
+   with the model of commit d284162 copied into model/. Without model/ the
    script stops, so the logic rows stay on the pending list until the model
    is in the tree.
 
@@ -505,9 +505,9 @@ Window closing during the watchdog frame
    after the watchdog had loaded 1023. The meter loaded the measured code
    into the shift register in the middle of the frame, so sdo_valid stayed
    high for 16 cycles and the tester would have read 1023's first bits
-   followed by the code. The same happened with the model at TAU_SCALE 0.528
-   to 0.532 (about 630 to 680 Hz), where the first window closes near cycle
-   560. The load now waits for the end of a frame (``!sdo_valid``), and a
+   followed by the code. The same happened with the model of commit 4c128cb
+   at TAU_SCALE 0.528 to 0.532 (about 630 to 680 Hz), where the first window
+   closes near cycle 560. The load now waits for the end of a frame (``!sdo_valid``), and a
    code whose window closes during a frame is not sent. The next window
    follows at once, so its code comes two periods later. The late_window
    case of the logic bench covers it. With the fix, the co-simulated
