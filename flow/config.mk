@@ -25,8 +25,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(METER_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(METER_FLOW)/fastroute.tcl
 
-# Fill only, no decap cells: decaps on the meter's rail leak 60 to 140 nW at
-# tt, more than the whole meter.
+# Fill cells only. The platform's decap fill would add 60 to 140 nW of
+# leakage at tt on the meter's rail (design review DR3).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2
