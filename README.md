@@ -97,8 +97,9 @@ measured figures and reasons in signoff/pending, which CI prints.
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`,
-xschem, Magic, Icarus Verilog and tclsh (gnuplot for `make plots` only), and `signoff`, the sign-off command that
-judges every figure against signoff/shrellow.limits.toml. Only SIGNOFF PASS,
+xschem, Magic, Icarus Verilog, tclsh, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (gnuplot for `make plots` only), and
+`signoff`, the sign-off command that judges every figure against signoff/shrellow.limits.toml. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
 open item is on the pending list.
 
