@@ -10,9 +10,9 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png clean
+.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch layout-png clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS) build/xschem/filter_core.spice
 
@@ -31,6 +31,14 @@ rtl: build/rtl/f0_meter.vvp
 build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/f0_meter_cosim.sv rtl/f0_meter.sv
+
+MODEL := model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv
+
+model: build/model/model_bench.vvp
+
+build/model/model_bench.vvp: $(MODEL) model/model_bench.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
