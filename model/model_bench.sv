@@ -117,7 +117,7 @@ module model_bench;
     endtask
 
     // Sine from time 0, settled over +settle periods (12 unless given), then
-    // four periods written to +wave as time and vout
+    // five periods written to +wave as time and vout
     task automatic run_tone();
         int fd, n, settle, steps;
         real t;
@@ -129,7 +129,7 @@ module model_bench;
         fd = $fopen(wave, "w");
         if (fd == 0) $fatal(1, "model_bench: cannot write %s", wave);
 
-        steps = $rtoi((settle + 4) / frequency / 0.5e-6) + 1;
+        steps = $rtoi((settle + 5) / frequency / 0.5e-6) + 1;
         for (n = 0; n < steps; n++) begin
             t = n * 0.5e-6;
             vin = amplitude * $sin(2.0 * PI * frequency * t);
