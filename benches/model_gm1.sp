@@ -28,8 +28,8 @@ virst irst 0 {vdd - 0.45}
 
 xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_core
 
-* Direct Newton iterations fail at this operating point, which dynamic gmin
-* stepping then finds, so skipping them saves about 18 s an analysis
+* Direct Newton iterations fail at this operating point at every corner, and
+* skipping them saves about 18 s an analysis
 .option noopiter
 
 .control
@@ -42,27 +42,38 @@ set wr_vecnames
 
 * Gm1 legs, one at a time, onto vout
 alter va0 dc = $&high
-dc vg1 -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+dc vg1 -0.3 0.3 0.02 vtie_out -0.02 0.02 0.02
 wrdata model_gm1_1 i(vtie_out)
 alter va0 dc = 0
 alter va1 dc = $&high
-dc vg1 -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+dc vg1 -0.3 0.3 0.02 vtie_out -0.02 0.02 0.02
 wrdata model_gm1_2 i(vtie_out)
 alter va1 dc = 0
 alter va2 dc = $&high
-dc vg1 -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+dc vg1 -0.3 0.3 0.02 vtie_out -0.02 0.02 0.02
 wrdata model_gm1_4 i(vtie_out)
 alter va2 dc = 0
 
+* Code 3 gives the code-1 leg's share, because code 0 does not converge at
+* ss_cold and the rest of vout's conductance is Gm3's and Gm4's
+alter va0 dc = $&high
+alter va1 dc = $&high
+dc vtie_out -0.02 0.02 0.02
+wrdata model_go_3 i(vtie_out)
+alter va0 dc = 0
+alter va1 dc = 0
+
 * test mode: Gm1 on its code-4 leg, Gm4 reversed on its test leg, the test legs on
 alter vtest dc = $&high
-dc vg1 -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+dc vg1 -0.3 0.3 0.02 vtie_out -0.02 0.02 0.02
 wrdata model_gm1_test i(vtie_out)
-dc vg4p -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+* Gm4's test leg is swept over +-200 mV only, because at ss_cold the sweep
+* jumps to another operating point above +260 mV
+dc vg4p -0.2 0.2 0.02 vtie_out -0.02 0.02 0.02
 wrdata model_gm4_test i(vtie_out)
-let leg_icmp_na = -1e9 * i(vicmp)[61]
-let leg_istep_na = -1e9 * i(vistep)[61]
-let leg_irst_na = -1e9 * i(virst)[61]
+let leg_icmp_na = -1e9 * i(vicmp)[31]
+let leg_istep_na = -1e9 * i(vistep)[31]
+let leg_irst_na = -1e9 * i(virst)[31]
 print leg_icmp_na leg_istep_na leg_irst_na
 echo "block runs done"
 .endc

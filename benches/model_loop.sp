@@ -8,10 +8,11 @@ rref vdd iref 100G
 cref vdd iref 1p
 .csparam supply={vdd}
 
-* word and test, code 0 in bandpass mode to start
+* code 1 in bandpass mode, because code 0 leaves Gm1's load without current
+* and its operating point does not converge at ss_cold
 va2 a2 0 0
 va1 a1 0 0
-va0 a0 0 0
+va0 a0 0 {vdd}
 vtest test 0 0
 
 * ports of the core, held about vcm
@@ -32,8 +33,8 @@ hv1 sense_v1 0 vtie_v1 1
 
 xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_core
 
-* Direct Newton iterations fail at this operating point, which dynamic gmin
-* stepping then finds, so skipping them saves about 18 s an analysis
+* Direct Newton iterations fail at this operating point at every corner, and
+* skipping them saves about 18 s an analysis
 .option noopiter
 
 .control
@@ -43,7 +44,6 @@ set wr_vecnames
 
 * Noise currents into the held nodes at codes 1 and 6, and into v1. The noise
 * runs come first so that their plots are noise1, noise3 and noise5.
-alter va0 dc = $&high
 noise v(sense_out) vg1 dec 20 100 10k
 setplot noise1
 wrdata model_noise_vout_1 onoise_spectrum
@@ -53,6 +53,7 @@ alter va2 dc = $&high
 noise v(sense_out) vg1 dec 20 100 10k
 setplot noise3
 wrdata model_noise_vout_6 onoise_spectrum
+alter va0 dc = $&high
 alter va1 dc = 0
 alter va2 dc = 0
 alter vtie_out ac = 1
@@ -62,16 +63,15 @@ setplot noise5
 wrdata model_noise_v1 onoise_spectrum
 
 * Gm2 from vout onto v1 at three voltages of v1, for its output conductance
-dc vtie_out -0.4 0.4 0.02 vtie_v1 -0.02 0.02 0.02
+dc vtie_out -0.3 0.3 0.02 vtie_v1 -0.02 0.02 0.02
 wrdata model_gm2 i(vtie_v1)
 
-* Gm3 from v1 onto vout at three voltages of vout, for the output conductance
-* of Gm3 and Gm4 with Gm1 off
-dc vtie_v1 -0.4 0.4 0.02 vtie_out -0.02 0.02 0.02
+* Gm3 from v1 onto vout
+dc vtie_v1 -0.3 0.3 0.02
 wrdata model_gm3 i(vtie_out)
 
 * Gm4 in bandpass mode, vout on its inverting input
-dc vg4n -0.4 0.4 0.02
+dc vg4n -0.3 0.3 0.02
 wrdata model_gm4 i(vtie_out)
 echo "block runs done"
 .endc

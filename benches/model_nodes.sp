@@ -6,7 +6,6 @@ vcm vcm 0 {vdd/2}
 bref vdd iref i=4n*(temper+273.15)/300.15
 rref vdd iref 100G
 cref vdd iref 1p
-.csparam supply={vdd}
 
 * code 1 in bandpass mode, hold low, input at vcm
 va2 a2 0 0
@@ -34,11 +33,12 @@ vtie_load load 0 dc {vdd/2} ac 1
 xload load 0 cap_cmim w=25.8u l=25.8u
 
 .control
-let high = supply
 let omega = 2 * pi * 1400
 
 * The imaginary part of each held node's current at 1.4 kHz, over omega.
 * Gm4 senses vout through swap, so its excess phase is counted with vout.
+* Test mode is left out because its operating point does not converge at
+* ss_cold, so benches/model_trim.sp gives the change of vout.
 ac lin 1 1400 1400
 let c_vout_bandpass_pf = -1e12 * imag(i(vtie_out)) / omega
 let c_load_pf = -1e12 * imag(i(vtie_load)) / omega
@@ -49,12 +49,4 @@ alter vtie_v1 ac = 1
 ac lin 1 1400 1400
 let c_v1_pf = -1e12 * imag(i(vtie_v1)) / omega
 print c_v1_pf
-
-* test mode: the trim is off vout and Gm4 is reversed
-alter vtest dc = $&high
-alter vtie_out ac = 1
-alter vtie_v1 ac = 0
-ac lin 1 1400 1400
-let c_vout_test_pf = -1e12 * imag(i(vtie_out)) / omega
-print c_vout_test_pf
 .endc

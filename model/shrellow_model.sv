@@ -19,17 +19,17 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
 
     // Parameters, defaults from the block runs at tt. Each can be replaced at
     // time 0 by a line "name value" (SI units) in the file given by +params=FILE.
-    real ib1_1 = 4.262e-9,     vl1_1 = 0.1578,     go1_1 = 1.05e-12;
-    real ib1_2 = 8.520e-9,     vl1_2 = 0.1584,     go1_2 = 4.24e-12;
-    real ib1_4 = 17.249e-9,    vl1_4 = 0.1588,     go1_4 = 23.7e-12;
-    real ib1_test = 17.249e-9, vl1_test = 0.1588,  go1_test = 23.7e-12;
-    real ib2 = 15.589e-9,      vl2 = 0.1584,       go2 = 26.8e-12;
-    real ib3 = 15.599e-9,      vl3 = 0.1584,       go3 = 33.7e-12;
-    real ib4 = 4.688e-9,       vl4 = 0.1581,       go4 = 10.1e-12;
-    real ib4_test = 1.113e-9,  vl4_test = 0.1540,  go4_test = 8.2e-12;
-    real c1 = 10.981e-12;        // vout in test mode, core and every cell on it
+    real ib1_1 = 4.262e-9,     vl1_1 = 0.1578,     go1_1 = 6.9e-12;
+    real ib1_2 = 8.520e-9,     vl1_2 = 0.1584,     go1_2 = 10.0e-12;
+    real ib1_4 = 17.249e-9,    vl1_4 = 0.1588,     go1_4 = 27.3e-12;
+    real ib1_test = 17.249e-9, vl1_test = 0.1588,  go1_test = 27.3e-12;
+    real ib2 = 15.589e-9,      vl2 = 0.1584,       go2 = 26.7e-12;
+    real ib3 = 15.598e-9,      vl3 = 0.1584,       go3 = 29.4e-12;
+    real ib4 = 4.688e-9,       vl4 = 0.1581,       go4 = 8.8e-12;
+    real ib4_test = 1.113e-9,  vl4_test = 0.1540,  go4_test = 8.6e-12;
+    real c1 = 10.708e-12;        // vout, the core and every cell on it but the trim
     real c_load = 1.003e-12;     // next stage on vout
-    real c_trim = 0.596e-12;     // added to vout in bandpass mode, lag trim and Gm4's phase
+    real c_trim = 0.869e-12;     // lag trim, on vout in bandpass mode only
     real c2 = 10.624e-12;        // v1
     real v_step = 20e-3;         // vstep about vcm
     real v_hyst = 3e-3;          // comparator thresholds, plus and minus
@@ -46,7 +46,7 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
             while (!$feof(fd)) begin
                 count = $fscanf(fd, " %s %f ", name, value);
                 if (count == 2) set_parameter(name, value);
-                else if (!$feof(fd)) $fatal(1, "shrellow_model: cannot read %s", file);
+                else if (count != -1) $fatal(1, "shrellow_model: cannot read %s", file);
             end
             $fclose(fd);
         end

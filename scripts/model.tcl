@@ -1,14 +1,12 @@
 # Command bench model: block runs of the filter core, the real-number model in Icarus, and the transistors' f0
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here spice.tcl]
-source [file join $here waveform.tcl]
-source [file join $here thd.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+source [file join [file dirname [file normalize [info script]]] thd.tcl]
 
 namespace eval model {
-    # Half-width of the fitted part of each OTA's curve, V. Over the whole
-    # sweep of +-400 mV the tanh's Ib / VL lands about 5 % above the slope at
-    # zero, because the bump pair holds gm flat and then saturates more
+    # Half-width of the fitted part of each OTA's curve, V. Over +-400 mV the
+    # tanh's Ib / VL lands about 5 % above the slope at zero, because the bump pair holds gm flat and then saturates more
     # sharply than a tanh, and the model's f0 would follow it.
     variable range 0.16
     variable sources {model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv model/model_bench.sv}
@@ -329,13 +327,24 @@ proc model::blocks {folder header netlist} {
     variable range
     set benches [file join $spice::root benches]
     set jobs {}
-    foreach name {model_nodes model_loop model_gm1 ac} {
+    foreach name {model_nodes model_loop model_gm1 model_trim ac} {
         lappend jobs $name [spice::compose [file join $benches $name.sp] $header $netlist $folder]
     }
     set logs [model::run_decks $folder $jobs]
     foreach name {model_loop model_gm1} {
         if {![regexp {block runs done} [dict get $logs $name]]} {
             error "the block runs of $name stopped early (see $folder/$name.log)"
+        }
+    }
+    # The transient fallback found a wrong operating point at ss_cold when Gm1
+    # was off, so it voids a block run. Only the trim's open plate has no DC
+    # path, and model_trim converges by the fallback at every corner.
+    dict for {name log} $logs {
+        if {[regexp {Transient op finished} $log]} {
+            if {$name ne "model_trim"} {
+                error "$name: an operating point converged only by the transient fallback (see $folder/$name.log)"
+            }
+            puts "note: the operating point of $name converged by the transient fallback"
         }
     }
     set log [dict get $logs model_gm1]
@@ -348,7 +357,7 @@ proc model::blocks {folder header netlist} {
     # currents in nA while fitting. The nested sweeps also give the output
     # conductance at zero input, from the outer sweep's -20, 0 and +20 mV.
     set wiring {
-        gm1_1 1 3 gm1_2 1 3 gm1_4 1 3 gm1_test 1 3 gm2 1 3 gm3 -1 3 gm4 -1 1 gm4_test 1 3
+        gm1_1 1 3 gm1_2 1 3 gm1_4 1 3 gm1_test 1 3 gm2 1 3 gm3 -1 1 gm4 -1 1 gm4_test 1 3
     }
     set outputs {-0.02 0.0 0.02}
     foreach {name sign count} $wiring {
@@ -379,17 +388,23 @@ proc model::blocks {folder header netlist} {
         }
     }
 
-    # vout carries Gm1, Gm3 and Gm4, so Gm1's legs take the rise over code 0
-    # (the Gm3 sweep, Gm1 off), and Gm3 and Gm4 share code 0's by tail
-    # current. In test mode Gm1 is on its code-4 leg, which leaves the rest of
-    # the two test sweeps' conductance to Gm4's test leg.
+    # vout carries Gm1, Gm3 and Gm4. Code 3 less code 2 gives the code-1 leg,
+    # code 1 less that leg gives Gm3 and Gm4 together, which share it in
+    # proportion to their tail currents, and codes 2 and 4 less the two give
+    # their legs. In test mode Gm1 is on its code-4 leg, which leaves the rest
+    # of the two test sweeps' conductance to Gm4's test leg.
+    lassign [model::curve $folder model_go_3] xs ys
+    set go(code_3) [expr {-[model::slope $xs $ys]}]
     set ib3 [dict get $parameters ib3]
     set ib4 [dict get $parameters ib4]
+    set go1_1 [expr {max(0.0, $go(code_3) - $go(gm1_2))}]
+    set shared [expr {max(0.0, $go(gm1_1) - $go1_1)}]
     dict set parameters go2 [expr {max(0.0, $go(gm2))}]
-    dict set parameters go3 [expr {max(0.0, $go(gm3) * $ib3 / ($ib3 + $ib4))}]
-    dict set parameters go4 [expr {max(0.0, $go(gm3) * $ib4 / ($ib3 + $ib4))}]
-    foreach leg {1 2 4} {
-        dict set parameters go1_$leg [expr {max(0.0, $go(gm1_$leg) - $go(gm3))}]
+    dict set parameters go3 [expr {$shared * $ib3 / ($ib3 + $ib4)}]
+    dict set parameters go4 [expr {$shared * $ib4 / ($ib3 + $ib4)}]
+    dict set parameters go1_1 $go1_1
+    foreach leg {2 4} {
+        dict set parameters go1_$leg [expr {max(0.0, $go(gm1_$leg) - $shared)}]
     }
     dict set parameters go1_test [dict get $parameters go1_4]
     set test_sum [expr {($go(gm1_test) + $go(gm4_test)) / 2.0}]
@@ -409,9 +424,10 @@ proc model::blocks {folder header netlist} {
     # node capacitances
     set log [dict get $logs model_nodes]
     set bandpass [spice::value $log c_vout_bandpass_pf]
-    set test [spice::value $log c_vout_test_pf]
-    dict set parameters c1 [expr {1e-12 * $test}]
-    dict set parameters c_trim [expr {1e-12 * ($bandpass - $test)}]
+    set trim_log [dict get $logs model_trim]
+    set trim [expr {[spice::value $trim_log c_trim_on_pf] - [spice::value $trim_log c_trim_off_pf]}]
+    dict set parameters c1 [expr {1e-12 * ($bandpass - $trim)}]
+    dict set parameters c_trim [expr {1e-12 * $trim}]
     dict set parameters c_load [expr {1e-12 * [spice::value $log c_load_pf]}]
     dict set parameters c2 [expr {1e-12 * [spice::value $log c_v1_pf]}]
     foreach name {c1 c_trim c_load c2} {
@@ -463,7 +479,7 @@ proc model::main {} {
     }
     close $channel
     dict for {name fit} [dict get $blocks fits] {
-        puts [format "%s: ib %.4f nA, vl %.2f mV, gm %.3f nS, slope at zero %.3f nS, saturated %.4f nA, fit rms %.2f %% of ib" \
+        puts [format "%s: ib %.4f nA, vl %.2f mV, gm %.3f nS, slope at zero %.3f nS, ends of the sweep %.4f nA, fit rms %.2f %% of ib" \
             $name [dict get $fit ib] [expr {1e3 * [dict get $fit vl]}] [dict get $fit gm] \
             [expr {1e9 * [dict get $fit gm_zero]}] [dict get $fit saturated] [expr {100 * [dict get $fit rms]}]]
     }
