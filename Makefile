@@ -10,7 +10,7 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch layout-png clean
+.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch model-sweep layout-png clean
 
 all: netlists rtl model layout
 
@@ -100,6 +100,19 @@ testmode-mismatch: all
 	tclsh scripts/sample_table.tcl $(MISMATCH_FIGURES) \
 		$(MISMATCH_CORNERS:%=build/testmode_mismatch/%/spec/testmode) >build/testmode_mismatch.md || status=1; \
 	cat build/testmode_mismatch.md; \
+	exit $$status
+
+# The model bench with the noise at every code and THD in steps of 1.5 dB, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweep: all
+	@mkdir -p build/model_sweep
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+		MODEL_SWEEP=1 signoff sim signoff/shrellow.toml model --corner $$corner --out build/model_sweep/$$corner \
+			>build/model_sweep/$$corner.log 2>&1 || status=1; \
+		echo "$$corner:"; \
+		grep -E "^(note|vn_in|vin_max|f0_|q_model|dr_db)" build/model_sweep/$$corner/spec/model/$$corner/command.log || status=1; \
+	done; \
 	exit $$status
 
 clean:

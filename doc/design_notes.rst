@@ -394,3 +394,135 @@ Ten mismatch samples of test mode
    −2.47 % to +2.04 % (mean −0.03 %, sigma 1.32 %), code_err_counts from
    −1.46 to +1.01 and t_code_ms from 2.85 to 3.74 ms. Every one of the 10
    samples is within its limits. ff_hot was not run on this circuit.
+
+Real-number model
+-----------------
+
+The model (model/, described in model/README.rst) takes its parameters from
+block runs of the extracted filter core at each corner, and the model bench
+(scripts/model.tcl, ``signoff sim signoff/shrellow.toml model --corner X``)
+compares its f0 with benches/ac.sp on the same header and netlist. Each run
+takes 1.2 to 2 minutes on two cores. The figures below are from those runs
+at tt, ss_cold and ff_hot on the extracted core, with the bench as committed
+beside this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0, model
+     - f0, transistors
+     - f0_err_pct
+     - Q, model
+     - vin_max_mvrms
+     - vn_in_a6_uv
+     - dr_db
+   * - tt
+     - 1355.3 Hz
+     - 1332.7 Hz
+     - +1.70 %
+     - 3.60
+     - 222.6
+     - 47.7
+     - 73.4
+   * - ss_cold
+     - 1244.2 Hz
+     - 1222.4 Hz
+     - +1.79 %
+     - 3.61
+     - 200.9
+     - 44.4
+     - 73.1
+   * - ff_hot
+     - 1503.6 Hz
+     - 1480.7 Hz
+     - +1.55 %
+     - 3.57
+     - 266.5
+     - 52.7
+     - 74.1
+
+The model's Q is 3.6 against 3.98 on transistors at tt, mainly because the
+model has no excess phase in the Gm2 and Gm3 loop. Its noise at A = 6 at
+ss_cold and ff_hot, 44.4 and 52.7 µVrms, is 3 to 4 % above the noise bench's
+43.1 and 50.9 µVrms (CI run of commit a80bdbe). Its largest input, 200.9 to
+266.5 mVrms, is above the thd bench's 155.8 to 188.3 mVrms, because a tanh
+has no rail and the fitted Ib is above the saturated current (next entry).
+dr_db is 73 to 74 dB against the stretch bound of 54 dB.
+
+Tanh fitted over the whole curve
+   Fitted over ±400 mV, every OTA's tanh gave Ib/VL 4.7 to 4.8 % above the
+   slope at zero, and the model's f0 read 1392.8 Hz against 1332.7 Hz at tt
+   (+4.5 %). The bump pair holds its transconductance flat and then
+   saturates more sharply than a tanh (the VL implied at each point falls
+   from 154 mV at 20 mV to 124 mV at 300 mV for Gm2 at tt). A fit over ±300,
+   ±200, ±150 and ±100 mV gave +3.9, +2.7, +1.6 and +0.9 %, and weighting the
+   whole curve by the tanh's own slope (sech² and sech⁴) gave +3.4 and
+   +2.5 %. The bench fits over ±160 mV, which gives +2.0 % and the f0 errors
+   above. The fitted Ib is then 7 % above the saturated current (15.59 nA
+   against 14.60 nA for Gm2 at tt).
+
+Block runs at code 0 at ss_cold
+   With the word at 0, Gm1's load has no current, and every operating point
+   of the core with its ports held failed dynamic gmin, true gmin and source
+   stepping at ss_cold. The transient fallback gave a noise current into v1
+   of 4.35e-13 A/√Hz at 1.4 kHz against 1.56e-13 at tt, and Gm2's fitted Ib
+   at 13.56 nA against 13.99 nA at code 1, which moved f0_err_pct from +1.79 % to
+   −1.16 %. The block runs now never use code 0, and a transient fallback
+   voids every block run but the trim's, whose capacitor plate behind the
+   open switch has no DC path.
+
+Test mode of the node run at ss_cold
+   The node capacitances with every cell on vout would not converge in test
+   mode at ss_cold, even with vout 10 mV off vcm (transient fallback, then
+   "timestep too small"). The trim's share now comes from two copies of
+   lag_trim, one in each mode, in a deck of their own: 0.869 pF at tt. The
+   first run, which took the difference of vout in the two modes, gave
+   0.596 pF, probably because the reversed Gm4's excess phase, which adds to
+   the capacitance of vout, changes sign with it.
+
+Extreme inputs at ss_cold
+   Swept to ±400 mV, Gm2's and Gm3's currents at the ends of the sweep read
+   50 nA at ss_cold, and Gm4's test leg jumped to another operating point
+   above +260 mV. The sweeps now span ±300 mV, and ±200 mV for Gm4's test
+   leg, outside the fitted ±160 mV.
+
+Direct Newton iterations
+   The configuration's itl1 = 5000 spent about 18 s on direct Newton
+   iterations before dynamic gmin stepping found each operating point of
+   the core with its ports held, at every analysis. The block decks set
+   ``noopiter``, which gives the same operating point (v(xcore.t2) =
+   0.417077 V at tt either way) in 2.7 s.
+
+Planted fault of the model row
+   tests/faults/bump_diode_wide.patch makes the bump diode M5 of wlr_slice
+   2 µm wide in place of 0.5 µm, in the schematic and the layout. With the
+   patch applied to a copy of the tree, the model bench gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - f0, model
+        - f0, transistors
+        - f0_err_pct
+        - model_f0
+      * - tt
+        - 1216.1 Hz
+        - 1176.2 Hz
+        - +3.39 %
+        - missed
+      * - ss_cold
+        - 1089.6 Hz
+        - 1045.1 Hz
+        - +4.26 %
+        - missed
+      * - ff_hot
+        - 1388.5 Hz
+        - 1353.2 Hz
+        - +2.61 %
+        - met
+
+   VL rose from 158 to 192 mV at tt. A 1 µm diode gave +2.28 % at tt (met),
+   and a 5 µm diode unbalanced the OTAs so far that benches/ac.sp found no
+   lower −3 dB point.

@@ -323,15 +323,20 @@ proc model::deck_done {pipe name} {
 # Block runs of the core with its ports held and of the nodes with their cells,
 # then the transistors' ac f0. Returns the model's parameters, the fits, the
 # test legs, the noise spectra and the f0 as a dict.
-proc model::blocks {folder header netlist} {
+proc model::blocks {folder header netlist sweep} {
     variable range
     set benches [file join $spice::root benches]
     set jobs {}
-    foreach name {model_nodes model_loop model_gm1 model_trim ac} {
+    set decks {model_nodes model_loop model_gm1 model_trim ac}
+    if {$sweep} {
+        lappend decks model_noise_codes
+    }
+    foreach name $decks {
         lappend jobs $name [spice::compose [file join $benches $name.sp] $header $netlist $folder]
     }
     set logs [model::run_decks $folder $jobs]
-    foreach name {model_loop model_gm1} {
+    foreach name [lsearch -all -inline -glob $decks model_*] {
+        if {$name eq "model_nodes" || $name eq "model_trim"} continue
         if {![regexp {block runs done} [dict get $logs $name]]} {
             error "the block runs of $name stopped early (see $folder/$name.log)"
         }
@@ -411,7 +416,11 @@ proc model::blocks {folder header netlist} {
     dict set parameters go4_test [expr {max(0.0, $test_sum - [dict get $parameters go1_4] - [dict get $parameters go3])}]
 
     # noise current densities
-    foreach name {vout_1 vout_6 v1} {
+    set spectra {vout_1 vout_6 v1}
+    if {$sweep} {
+        lappend spectra vout_2 vout_3 vout_4 vout_5
+    }
+    foreach name $spectra {
         lassign [model::curve $folder model_noise_$name] frequencies densities
         foreach density $densities {
             if {$density <= 0} {
@@ -464,14 +473,17 @@ proc model::tone {folder frequency level} {
     return $percent
 }
 
+# With MODEL_SWEEP=1 in the environment (make model-sweep) the bench also runs
+# the noise at codes 2 to 5 and a THD sweep in steps of 1.5 dB.
 proc model::main {} {
     variable sources
     variable tones 0
     lassign [spice::environment] folder header netlist
+    set sweep [expr {[info exists ::env(MODEL_SWEEP)] && $::env(MODEL_SWEEP) eq "1"}]
     set temperature [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
 
     # block runs, the transistors' f0 and the parameter list
-    set blocks [model::blocks $folder $header $netlist]
+    set blocks [model::blocks $folder $header $netlist $sweep]
     set parameters [dict get $blocks parameters]
     set channel [open [file join $folder model_parameters.txt] w]
     dict for {name value} $parameters {
@@ -499,7 +511,11 @@ proc model::main {} {
     set f0_transistor [dict get $blocks f0_transistor]
 
     # THD over input level at A = 1, at the model's f0
-    lassign [thd::search [list model::tone $folder $f0_model] 10.0 [expr {sqrt(2)}] 14 2.0] levels percents
+    if {$sweep} {
+        lassign [thd::search [list model::tone $folder $f0_model] 10.0 [expr {2 ** 0.25}] 28 2.0] levels percents
+    } else {
+        lassign [thd::search [list model::tone $folder $f0_model] 10.0 [expr {sqrt(2)}] 14 2.0] levels percents
+    }
     lassign [thd::largest_level $levels $percents 2.0] vin_max kind
     if {$kind ne "crossing"} {
         error "THD of the model does not cross 2 % between [lindex $levels 0] and [lindex $levels end] mVrms"
@@ -513,6 +529,20 @@ proc model::main {} {
     set vn_6 [model::input_noise $parameters $gm1_6 [expr {$go1_2 + $go1_4}] [dict get $noise vout_6] [dict get $noise v1] $source]
     set vn_1 [model::input_noise $parameters [expr {$ib1_1 / $vl1_1}] $go1_1 [dict get $noise vout_1] [dict get $noise v1] $source]
 
+    if {$sweep} {
+        foreach code {1 2 3 4 5 6} {
+            set gm1 0.0
+            set go1 0.0
+            foreach leg {1 2 4} {
+                if {$code & $leg} {
+                    set gm1 [expr {$gm1 + [set ib1_$leg] / [set vl1_$leg]}]
+                    set go1 [expr {$go1 + [set go1_$leg]}]
+                }
+            }
+            set vn [model::input_noise $parameters $gm1 $go1 [dict get $noise vout_$code] [dict get $noise v1] $source]
+            puts [format "vn_in_code%d_uv = %.3f" $code [expr {1e6 * $vn}]]
+        }
+    }
     puts "note: the model's noise is an estimate from .noise of the block runs, referred to the input through the model's small-signal equations"
     puts [format "f0_model_hz = %.3f" $f0_model]
     puts [format "q_model = %.4f" $q_model]

@@ -14,11 +14,7 @@ proc tanh_curve {ib vl x0 i0 sign} {
 }
 
 proc write_case {name text} {
-    set path [file join [configure -tmpdir] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [makeFile $text $name]
 }
 
 test fit-known-tanh {a tanh curve gives back its Ib, VL, centre and offset} -body {
@@ -109,8 +105,7 @@ set model_ready [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
 testConstraint icarus $model_ready
 
 proc ideal_run {arguments} {
-    set folder [file join [configure -tmpdir] model]
-    file mkdir $folder
+    set folder [makeDirectory model]
     file copy -force [file join $::here cases model_ideal_parameters.txt] [file join $folder model_parameters.txt]
     if {![file exists [file join $folder model_bench.vvp]]} {
         set files [lmap file $model::sources {file join $spice::root $file}]
@@ -132,8 +127,8 @@ test model-ideal-code {test mode gives a code within 2 counts of the oscillation
 } -result 1
 
 test model-garbled-parameters {a garbled parameter list stops the model} -constraints icarus -body {
-    set folder [file join [configure -tmpdir] model]
     ideal_run {+mode=impulse}
+    set folder [file join [configure -tmpdir] model]
     file copy -force [file join $::here cases model_garbled_parameters.txt] [file join $folder model_parameters.txt]
     model::icarus $folder {+mode=impulse}
 } -returnCodes error -match glob -result {vvp +mode=impulse: FATAL*cannot read*}

@@ -102,6 +102,7 @@ open item is on the pending list.
 make typical             # netlists, RTL, and one typical run of the whole channel
 make test                # unit tests, then signoff run, whole, and the pending list
 make testmode-mismatch   # testmode over 10 mismatch samples at tt and ff_hot
+make model-sweep         # the model bench with the noise at every code and a finer THD sweep, outside CI
 make crossings           # the specification's crossings, outside CI
 make layout-png          # doc/filter_core_layout.png from the GDS
 ```
@@ -136,9 +137,10 @@ bench of signoff/shrellow.toml simulates that extracted netlist.
 |---|---|
 | design/ | leaf cells (xschem), filter_core.spice, biquad.spice, shrellow.spice, the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
-| benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone and core_ac of the core alone |
+| model/ | real-number SystemVerilog model of the channel and its Icarus testbench (model/README.rst) |
+| benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone and the block runs of the model bench (model_*.sp) |
 | layout/ | one Magic Tcl script per drawn cell and their shared procedures |
-| scripts/ | Tcl for the command benches (testmode, thd), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd, model), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes and a picture of the filter core layout (`make layout-png`) |
