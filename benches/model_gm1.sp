@@ -8,7 +8,7 @@ rref vdd iref 100G
 cref vdd iref 1p
 .csparam supply={vdd}
 
-* word and test, code 0 in bandpass mode to start
+* word and test, every bit low until the control section sets a leg
 va2 a2 0 0
 va1 a1 0 0
 va0 a0 0 0
@@ -21,7 +21,7 @@ vg4n g4n vcm 0
 vtie_out vout vcm dc 0 ac 0
 vtie_v1 v1 vcm 0
 
-* test legs, held near the voltages that their cells give them
+* test legs, held so that their currents can be read
 vicmp icmp 0 {vdd/2 - 0.3}
 vistep istep 0 {vdd/2 - 0.3}
 virst irst 0 {vdd - 0.45}

@@ -22,7 +22,7 @@ vg4n g4n vcm 0
 vtie_out vout vcm dc 0 ac 0
 vtie_v1 v1 vcm 0
 
-* test legs, held near the voltages that their cells give them
+* test legs, held so that their currents can be read
 vicmp icmp 0 {vdd/2 - 0.3}
 vistep istep 0 {vdd/2 - 0.3}
 virst irst 0 {vdd - 0.45}

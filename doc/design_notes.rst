@@ -450,6 +450,54 @@ ss_cold and ff_hot, 44.4 and 52.7 µVrms, is 3 to 4 % above the noise bench's
 has no rail and the fitted Ib is above the saturated current (next entry).
 dr_db is 73 to 74 dB against the stretch bound of 54 dB.
 
+``make model-sweep`` runs the same bench at the three corners with the block
+noise at every code and the THD levels in steps of 1.5 dB (19 to 20 levels).
+Its input-referred noise falls nearly as 1/A, and the finer THD steps move
+vin_max_mvrms by less than 1.5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A = 1
+     - A = 2
+     - A = 3
+     - A = 4
+     - A = 5
+     - A = 6
+     - vin_max_mvrms
+     - dr_db
+   * - tt
+     - 233.3
+     - 122.6
+     - 85.3
+     - 66.3
+     - 55.2
+     - 47.7
+     - 222.4
+     - 73.4
+   * - ss_cold
+     - 216.5
+     - 113.7
+     - 79.1
+     - 61.4
+     - 51.2
+     - 44.4
+     - 199.0
+     - 73.0
+   * - ff_hot
+     - 257.7
+     - 135.7
+     - 94.2
+     - 73.4
+     - 61.0
+     - 52.7
+     - 262.8
+     - 74.0
+
+Noise is in µVrms, from the model's small-signal equations and the block
+runs' .noise.
+
 Tanh fitted over the whole curve
    Fitted over ±400 mV, every OTA's tanh gave Ib/VL 4.7 to 4.8 % above the
    slope at zero, and the model's f0 read 1392.8 Hz against 1332.7 Hz at tt
