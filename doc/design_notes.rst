@@ -398,8 +398,9 @@ Ten mismatch samples of test mode
 Real-number model
 -----------------
 
-The model (model/, described in model/README.rst) takes its parameters from
-block runs of the extracted filter core at each corner, and the model bench
+The model in model/ (its equations are in Real-number model of the channel,
+section Equations) takes its parameters from block runs of the extracted
+filter core at each corner, and the model bench
 (scripts/model.tcl, ``signoff sim signoff/shrellow.toml model --corner X``)
 compares its f0 with benches/ac.sp on the same header and netlist. Each run
 takes 1.2 to 2 minutes on two cores. The figures below are from those runs

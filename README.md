@@ -137,7 +137,7 @@ bench of signoff/shrellow.toml simulates that extracted netlist.
 |---|---|
 | design/ | leaf cells (xschem), filter_core.spice, biquad.spice, shrellow.spice, the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and its d_cosim wrapper |
-| model/ | real-number SystemVerilog model of the channel and its Icarus testbench (model/README.rst) |
+| model/ | real-number SystemVerilog model of the channel, its Icarus testbench and its description |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone and the block runs of the model bench (model_*.sp) |
 | layout/ | one Magic Tcl script per drawn cell and their shared procedures |
 | scripts/ | Tcl for the command benches (testmode, thd, model), THD, the test-code decoder, the passive crossings, the mismatch split by block and the table of mismatch runs, and the Python that draws the layout picture |
