@@ -10,9 +10,9 @@ MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
 JOBS := 3
 
-.PHONY: all netlists rtl layout typical test crossings testmode-mismatch layout-png plots logic flow clean
+.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch model-sweep layout-png plots logic flow clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS) build/xschem/filter_core.spice
 
@@ -31,6 +31,14 @@ rtl: build/rtl/f0_meter.vvp
 build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/f0_meter_cosim.sv rtl/f0_meter.sv
+
+MODEL := model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv
+
+model: build/model/model_bench.vvp
+
+build/model/model_bench.vvp: $(MODEL) model/model_bench.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -105,6 +113,19 @@ testmode-mismatch: all
 	tclsh scripts/sample_table.tcl $(MISMATCH_FIGURES) \
 		$(MISMATCH_CORNERS:%=build/testmode_mismatch/%/spec/testmode) >build/testmode_mismatch.md || status=1; \
 	cat build/testmode_mismatch.md; \
+	exit $$status
+
+# The model bench with the noise at every code and THD in steps of 1.5 dB, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweep: all
+	@mkdir -p build/model_sweep
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+		MODEL_SWEEP=1 signoff sim signoff/shrellow.toml model --corner $$corner --out build/model_sweep/$$corner \
+			>build/model_sweep/$$corner.log 2>&1 || status=1; \
+		echo "$$corner:"; \
+		grep -E "^(note|vn_in|vin_max|f0_|q_model|dr_db)" build/model_sweep/$$corner/spec/model/$$corner/command.log || status=1; \
+	done; \
 	exit $$status
 
 clean:
