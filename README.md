@@ -66,6 +66,18 @@ ff_hot (1.32 V, 70 C) unless the limit names one corner.
 | Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 202 to 607 mV | ota_dc |
 | Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.78 to 1.21 % | codes |
 | Stretch: noise at A = 6 | ≤ 50 µVrms | 50.9 µVrms at ff_hot, missed | noise |
+| Model f0 against the transistors (model) | ±3 % | +1.55 to +1.79 % | model |
+| Stretch: model dynamic range (model) | ≥ 54 dB | 73.1 to 74.1 dB | model |
+| Meter bench failures (RTL with the model) | 0 | 0 | logic |
+| Unknown meter outputs after reset (RTL) | 0 | 0 | logic |
+| Routing violations of the meter (routed) | 0 | 0 | flow |
+| Worst meter slack, slow and fast Liberty, 5 % derate (routed) | ≥ 0 ns | +0.366 and +0.094 ns | flow |
+
+The model, logic and flow rows come from `signoff sim` of their benches on
+this tree (model at each corner on the extracted core). With every row of
+the specification built, the only open item is the stretch noise bound,
+so `signoff run signoff/shrellow.toml` is expected to end SIGNOFF OPEN, with
+that row on the pending list; its last line is the verdict.
 
 The channel bench plays its tone at the nominal 1.4 kHz, about 5 % above the
 f0 of 1333 Hz at tt, which accounts for most of its 8.5 % (the codes bench
