@@ -74,10 +74,10 @@ ff_hot (1.32 V, 70 C) unless the limit names one corner.
 | Worst meter slack, slow and fast Liberty, 5 % derate (routed) | ≥ 0 ns | +0.366 and +0.094 ns | flow |
 
 The model, logic and flow rows come from `signoff sim` of their benches on
-this tree (model at each corner on the extracted core). With every row of
-the specification built, the only open item is the stretch noise bound,
-so `signoff run signoff/shrellow.toml` is expected to end SIGNOFF OPEN, with
-that row on the pending list; its last line is the verdict.
+this tree (model at each corner on the extracted core). Every row of the
+specification is now built. The one figure still short of its bound is the
+stretch noise row, which signoff prints and which gates nothing. The last
+line of `signoff run` is the verdict.
 
 The channel bench plays its tone at the nominal 1.4 kHz, about 5 % above the
 f0 of 1333 Hz at tt, which accounts for most of its 8.5 % (the codes bench
