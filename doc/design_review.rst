@@ -46,8 +46,10 @@ The last column says whether that run has been made on the current design.
        meter's inputs and outputs, clock gated; fill cells only in the flow.
      - power row (header leakage is in the transistor run); the flow's leakage
        report; logic bench case with test low
-     - power row: yes, met; the flow and the logic bench: no, not built
-       (pending)
+     - power row: yes, met; the flow: yes, 94.1 nW of meter leakage at the
+       typical Liberty with fill cells only, in the datasheet beside the
+       power row (above the review's 26 nW, and only while test is high);
+       the logic bench case with test low: yes, sdo and sdo_valid stay low
    * - DR4
      - Supply ramping with test already high leaves the meter's flops unknown,
        and test releases every asynchronous clear against the clock.
@@ -56,7 +58,9 @@ The last column says whether that run has been made on the current design.
        releases reset through two flops on clk.
      - logic_reset row; logic bench cases for power-up in test mode and a
        reset released mid-cycle
-     - not built yet (pending)
+     - yes; logic_reset 0 unknown outputs over 2528 cycles, and the logic
+       bench case with test high at time 0 and reset released 5.7 µs after a
+       clock edge passes
    * - DR5
      - A die that does not oscillate never closes a window, so no code is ever
        shifted out.
@@ -64,7 +68,10 @@ The last column says whether that run has been made on the current design.
      - watchdog loads 1023 if no window has closed 560 cycles after reset
        release.
      - logic bench case with cmp held low
-     - not built yet (pending)
+     - yes; one frame of 1023 after 560 to 570 cycles. The bench also found
+       that a window closing during that frame spliced a code into it, fixed
+       in f0_meter (design notes). Note that 1023 comes first whenever f0 is
+       below about 650 Hz, not only below 196 Hz
    * - DR6
      - ff_hot: a 1/10 µm reference diode sits at 1.7 UT, every saturated leg
        copies it 22 % high and f0 reaches 1.85 kHz.
