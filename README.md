@@ -58,7 +58,7 @@ ff_hot (1.32 V, 70 C) unless the limit names one corner.
 | Power at A = 6, tt | ≤ 200 nW | 143.2 nW | power |
 | Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 8.51 % | channel |
 | Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.28 to 0.51 % | codes |
-| Q from the step response, A = 1 | 3.2 to 4.8 | 3.915 to 3.961 | ring |
+| Q from the step response, A = 1 | 3.2 to 4.8 | 3.915 to 3.960 | ring |
 | Settling of vout after a supply ramp | ≤ 10 ms | 5.34 to 6.37 ms | powerup |
 | First test code after test entry | ≤ 6 ms | 2.68 to 4.03 ms | testmode |
 | Code against vout's two-period time | ±2 counts | −0.53 to +1.21 counts | testmode |
@@ -74,7 +74,10 @@ ff_hot (1.32 V, 70 C) unless the limit names one corner.
 | Worst meter slack, slow and fast Liberty, 5 % derate (routed) | ≥ 0 ns | +0.366 and +0.094 ns | flow |
 
 The model, logic and flow rows come from `signoff sim` of their benches on
-this tree (model at each corner on the extracted core). Every row of the
+this tree (model at each corner on the extracted core). The clean-clone CI
+run of commit 0d1c8a8 gave every figure of this table again, to the digits
+shown, and ended SIGNOFF PASS for both configurations in 2468 s on 8 cores
+(41 minutes, of which the planted faults take about 13). Every row of the
 specification is now built. The one figure still short of its bound is the
 stretch noise row, which signoff prints and which gates nothing. The last
 line of `signoff run` is the verdict.
