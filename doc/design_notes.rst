@@ -586,6 +586,17 @@ Planted fault of the model row
    and a 5 µm diode unbalanced the OTAs so far that benches/ac.sp found no
    lower −3 dB point.
 
+Fault patches after the schematic redraw
+   The leaf schematics were redrawn with wires in place of a label on every
+   pin, and the two schematic fault patches (swap_inn_from_inp and
+   bump_diode_wide) no longer applied to the new files. The swap patch was
+   rebased before CI. The bump-diode patch was not, and the clean-clone CI
+   run of commit 19eeea9 failed its faults check with "patch exited with 1"
+   while every row passed. Both patches now edit the redrawn files (the
+   drain wire of the swap gate, the width on M5's line), and the CI run of
+   commit 0d1c8a8 caught all four faults. A patch has to be checked with
+   ``git apply --check`` whenever the file it edits is rewritten.
+
 Test-mode meter
 ---------------
 
