@@ -22,7 +22,7 @@ C {opin.sym} 1900 700 0 0 {name=p15 lab=vcn}
 C {opin.sym} 1900 960 0 0 {name=p16 lab=vcp}
 C {iopin.sym} 1300 400 0 1 {name=p17 lab=vdd}
 C {iopin.sym} -300 3200 0 1 {name=p18 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mref[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mref[6:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=Mtwo[27:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 560 0 0 {name=Mthree[27:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=Mq[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -77,16 +77,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3400 730 0 0 {name=Mnand3 l=0.13u w=0.15u ng=1 m=
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 820 0 0 {name=Mnand4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Units are thick oxide so that the iref diode stays above 4 UT at ff and 70 C} -300 -400 0 0 0.3 0.3 {}
 T {Every switched leg keeps its own minimum-length switch because a long unit still leaks hot at VGS = 0} -300 -360 0 0 0.3 0.3 {}
-T {reference diode} -300 -200 0 0 0.4 0.4 {}
+T {reference diode of 7.625 units, which puts f0 at 1.4 kHz} -300 -200 0 0 0.4 0.4 {}
 T {Itau legs} 300 100 0 0 0.4 0.4 {}
 T {cascode bias} 1300 300 0 0 0.4 0.4 {}
 T {IQ legs} 300 940 0 0 0.4 0.4 {}
 T {Gm1 legs} 300 1500 0 0 0.4 0.4 {}
 T {test legs} 300 2340 0 0 0.4 0.4 {}
 T {leg decode} 2200 -560 0 0 0.4 0.4 {}
-T {long unit, diode VDS over 10 UT hot, 0.5 nA at 27 C} -40 70 0 0 0.20 0.20 {}
-T {Itau of 14 nA, sets f0} -40 350 0 0 0.20 0.20 {}
-T {Itau of 14 nA, sets f0} -40 630 0 0 0.20 0.20 {}
+T {long unit, diode VDS over 10 UT hot, 0.52 nA at 27 C} -40 70 0 0 0.20 0.20 {}
+T {two in series, a half unit} 200 70 0 0 0.20 0.20 {}
+T {eight in series, an eighth unit} 440 70 0 0 0.20 0.20 {}
+T {Itau of 14.7 nA, sets f0} -40 350 0 0 0.20 0.20 {}
+T {Itau of 14.7 nA, sets f0} -40 630 0 0 0.20 0.20 {}
 T {IQ of 8.375 units, sets the Q of 4.0 at tt} -40 1190 0 0 0.20 0.20 {}
 T {four in series, a quarter unit} 200 1190 0 0 0.20 0.20 {}
 T {eight in series, an eighth unit} 440 1190 0 0 0.20 0.20 {}
@@ -596,3 +598,23 @@ N 920 1250 920 970 {}
 N 920 1280 920 1250 {}
 N 920 1310 980 1310 {}
 N 920 970 1100 970 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mrefh[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mrefe[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 0 0 0 {name=lref1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 260 -45 0 1 {name=lref2 sig_type=std_logic lab=iref,refh1}
+C {lab_pin.sym} 260 45 0 1 {name=lref3 sig_type=std_logic lab=refh1,vss}
+C {lab_pin.sym} 440 0 0 0 {name=lref4 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 500 -45 0 1 {name=lref5 sig_type=std_logic lab=iref,refe1,refe2,refe3,refe4,refe5,refe6,refe7}
+C {lab_pin.sym} 500 45 0 1 {name=lref6 sig_type=std_logic lab=refe1,refe2,refe3,refe4,refe5,refe6,refe7,vss}
+C {lab_pin.sym} 560 60 0 1 {name=lref7 sig_type=std_logic lab=vss}
+N 220 0 200 0 {}
+N 260 -30 260 -45 {}
+N 260 30 260 45 {}
+N 260 0 290 0 {}
+N 290 0 290 60 {}
+N 290 60 560 60 {}
+N 460 0 440 0 {}
+N 500 -30 500 -45 {}
+N 500 30 500 45 {}
+N 500 0 530 0 {}
+N 530 0 530 60 {}

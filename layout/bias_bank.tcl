@@ -9,7 +9,7 @@ set unit_l 20
 
 # Legs of parallel units: name, units, drain
 set legs {
-    ref   8  iref
+    ref   7  iref
     bias  8  vcp
     cmp   32 legcmp
     g1    7  leg1
@@ -25,6 +25,8 @@ set legs {
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
+    refh 2 iref
+    refe 8 iref
     g1h 2 leg1
     g1e 8 leg1
     g2q 4 leg2
@@ -75,8 +77,8 @@ set periphery {
 set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss}
 
 set columns 4
-set rows 54
-set chain_rows 14
+set rows 56
+set chain_rows 18
 set pitch 2.5
 
 # Parallel legs take point-symmetric pairs of slots in proportion to their
