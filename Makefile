@@ -4,7 +4,8 @@ CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := cap_pair wlr_slice wlr_load bias_bank
-LAYOUTS := $(LEAVES) filter_core
+CHANNEL_CELLS := swap in_mux hold_sw lag_trim step_ref hyst_comp meter_power
+LAYOUTS := $(LEAVES) filter_core $(CHANNEL_CELLS) channel
 
 MISMATCH_CORNERS := tt ff_hot
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
@@ -14,10 +15,14 @@ JOBS := 3
 
 all: netlists rtl model layout
 
-netlists: $(NETLISTS) build/xschem/filter_core.spice
+netlists: $(NETLISTS) build/xschem/filter_core.spice build/xschem/channel.spice
 
 # the core's schematic for LVS and simulation: the hand level and its leaf cells
 build/xschem/filter_core.spice: design/filter_core.spice $(LEAVES:%=build/xschem/%.spice)
+	cat $^ > $@
+
+# the channel's schematic: its hand levels, the core and the cells around it
+build/xschem/channel.spice: design/channel.spice design/biquad.spice build/xschem/filter_core.spice $(CHANNEL_CELLS:%=build/xschem/%.spice)
 	cat $^ > $@
 
 # xschem needs its own folder in HOME, and undo in memory when runs overlap
@@ -44,6 +49,9 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/wlr_load.gds: build/layout/wlr_slice.gds
 build/layout/filter_core.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/channel.gds: build/layout/filter_core.gds $(CHANNEL_CELLS:%=build/layout/%.gds)
+build/layout/swap.gds build/layout/in_mux.gds build/layout/hold_sw.gds build/layout/lag_trim.gds: layout/tgate.tcl
+build/layout/hyst_comp.gds build/layout/step_ref.gds build/layout/meter_power.gds: layout/rows.tcl
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -51,14 +59,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
-layout-png: doc/filter_core_layout.png
+layout-png: doc/filter_core_layout.png doc/channel_layout.png
 
 # datasheet plots from a finished run of signoff/shrellow.toml (RUN is its folder)
 RUN := build/signoff/shrellow
 plots: scripts/plots.tcl
 	tclsh scripts/plots.tcl $(RUN) doc
 
-doc/filter_core_layout.png: build/layout/filter_core.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # the meter's Icarus benches; the bench around the model needs model/

@@ -16,15 +16,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 2 1 {name=MPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 2 1 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 900 90 0 0 {name=Cw1 value=2f m=1 device=capacitor}
-C {capa.sym} 960 90 0 0 {name=Cw2 value=2f m=1 device=capacitor}
 T {hold inverter} -60 -250 0 0 0.2 0.2 {}
 T {minimum size, drives two switch gates} -60 -230 0 0 0.2 0.2 {}
 T {vout to vcm} 280 -250 0 0 0.2 0.2 {}
 T {minimum length, charge injection of the pair cancels} 280 -230 0 0 0.2 0.2 {}
 T {v1 to vcm} 600 -250 0 0 0.2 0.2 {}
 T {same as the vout switch} 600 -230 0 0 0.2 0.2 {}
-T {estimated wire load} 880 -250 0 0 0.2 0.2 {}
 N -100 0 -100 150 {}
 N -100 0 -40 0 {}
 N -100 150 270 150 {}
@@ -80,7 +77,6 @@ N 640 0 670 0 {}
 N 640 30 640 60 {}
 N 640 60 800 60 {}
 N 670 0 670 240 {}
-N 670 240 900 240 {}
 N 740 -110 740 0 {}
 N 740 0 760 0 {}
 N 80 -110 420 -110 {}
@@ -94,9 +90,4 @@ N 840 -100 960 -100 {}
 N 840 -60 840 -100 {}
 N 900 -130 900 -60 {}
 N 900 -60 1000 -60 {}
-N 900 -60 900 60 {}
-N 900 120 900 240 {}
-N 900 240 960 240 {}
 N 960 -100 1000 -100 {}
-N 960 -100 960 60 {}
-N 960 120 960 240 {}

@@ -11,12 +11,12 @@ C {ipin.sym} -600 360 0 0 {name=p_en lab=en}
 C {iopin.sym} -600 60 0 1 {name=p_ibias lab=ibias}
 C {iopin.sym} -600 -300 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 480 0 1 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 1 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M1a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 1 {name=M2a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 1 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=M5 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6 l=8u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=M5a l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6a l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M7 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -32,7 +32,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -180 0 0 {name=MO1p l=0.5u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -60 0 0 {name=MO2p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 60 0 0 {name=MO1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=MO2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 2000 30 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 110 2 1 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 0 {name=MOl l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 1 {name=MOr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -65,10 +64,31 @@ T {output nor, series pMOS twice as wide} 1740 -260 0 0 0.16 0.16 {}
 T {output nor} 1740 -20 0 0 0.16 0.16 {}
 T {output nor} 1620 140 0 0 0.16 0.16 {}
 T {output nor, holds out low when off} 1800 140 0 0 0.16 0.16 {}
-T {estimated wire load to meter_power} 1960 -100 0 0 0.16 0.16 {}
-T {Cw capacitors are estimated wire loads.} 1240 560 0 0 0.2 0.2 {}
 T {enable inverter} -300 250 0 0 0.16 0.16 {}
 T {enable inverter} -300 420 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 700 0 0 {name=M1b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 700 0 0 {name=M2b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=M5b l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 700 0 0 {name=M6b l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second halves, drawn ABBA with the first} 0 600 0 0 0.3 0.3 {}
+C {lab_pin.sym} 40 700 0 0 {name=l101 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 670 0 1 {name=l102 sig_type=std_logic lab=left}
+C {lab_pin.sym} 80 730 0 1 {name=l103 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 80 700 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 700 0 0 {name=l105 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 380 670 0 1 {name=l106 sig_type=std_logic lab=right}
+C {lab_pin.sym} 380 730 0 1 {name=l107 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 700 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 700 0 0 {name=l109 sig_type=std_logic lab=left}
+C {lab_pin.sym} 680 730 0 1 {name=l110 sig_type=std_logic lab=right}
+C {lab_pin.sym} 680 670 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 700 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 700 0 0 {name=l113 sig_type=std_logic lab=right}
+C {lab_pin.sym} 980 730 0 1 {name=l114 sig_type=std_logic lab=left}
+C {lab_pin.sym} 980 670 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 700 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -30 0 1 {name=l117 sig_type=std_logic lab=left}
+C {lab_pin.sym} 520 -30 0 0 {name=l118 sig_type=std_logic lab=right}
 C {lab_pin.sym} 140 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 160 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -196,7 +216,6 @@ N 1880 0 2000 0 {}
 N 1880 480 1910 480 {}
 N 1880 60 1910 60 {}
 N 1880 90 1880 480 {}
-N 1910 480 2000 480 {}
 N 1910 60 1910 480 {}
 N 20 -120 20 -170 {}
 N 20 -120 80 -120 {}
@@ -204,7 +223,6 @@ N 20 -200 50 -200 {}
 N 20 -230 20 -300 {}
 N 20 -300 50 -300 {}
 N 2000 0 2100 0 {}
-N 2000 60 2000 480 {}
 N 220 -120 220 -170 {}
 N 220 -200 250 -200 {}
 N 220 -230 220 -300 {}

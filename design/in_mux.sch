@@ -16,13 +16,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNV l=0.13u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 2 0 {name=MPV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 0 2 0 {name=MPS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 1000 110 0 0 {name=Cw1 value=3f m=1 device=capacitor}
 T {test inverter} -60 160 0 0 0.2 0.2 {}
 T {minimum size} -60 180 0 0 0.2 0.2 {}
 T {signal path, test low} 280 -270 0 0 0.2 0.2 {}
 T {minimum length, drives only the Gm1 gate} 280 -250 0 0 0.2 0.2 {}
 T {step path, test high} 620 -270 0 0 0.2 0.2 {}
-T {estimated wire load} 980 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 180 1 0 {name=l1 sig_type=std_logic lab=vdd}
 N -100 150 570 150 {}
 N -100 330 -100 150 {}
@@ -36,8 +34,6 @@ N -200 440 20 440 {}
 N -40 230 -40 330 {}
 N -40 330 -40 370 {}
 N -40 370 -20 370 {}
-N 1000 140 1000 440 {}
-N 1000 60 1000 80 {}
 N 1000 60 1100 60 {}
 N 20 180 50 180 {}
 N 20 200 20 180 {}
@@ -77,7 +73,6 @@ N 680 0 710 0 {}
 N 680 30 680 60 {}
 N 680 60 840 60 {}
 N 710 0 710 440 {}
-N 710 440 1000 440 {}
 N 810 0 810 -200 {}
 N 840 -60 840 -30 {}
 N 840 0 810 0 {}

@@ -20,4 +20,7 @@ ameter [cmp_d rst_n_d clk_d] [~hold_d sdo_valid_d sdo_d] meter_cosim
 aout [sdo_d sdo_valid_d hold_d] [sdo sdo_valid hold] meter_out
 .model meter_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20n t_fall=20n
 
+* rail capacitance of the logic, which meter_power switches
+cmeter_rail vddm vss 1p
+
 .ends meter_logic

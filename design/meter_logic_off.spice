@@ -11,4 +11,7 @@ rsdo sdo vddm 100meg
 rvalid sdo_valid vddm 100meg
 rhold hold vddm 100meg
 
+* rail capacitance of the logic, which meter_power switches
+cmeter_rail vddm vss 1p
+
 .ends meter_logic

@@ -23,42 +23,36 @@ C {iopin.sym} -400 -400 0 1 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -670 0 0 {name=MXp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -530 0 0 {name=MXn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -700 0 0 {name=MH l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {capa.sym} 600 -570 0 0 {name=Cmeter_rail m=1 value=1p footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MCa1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MCa2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 20 0 0 {name=MCa3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 110 0 0 {name=MCa4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -110 0 0 {name=MCa5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 30 0 0 {name=MCa6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 700 -10 0 0 {name=Cw_clk_m m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MCb1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MCb2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 470 0 0 {name=MCb3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=MCb4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 340 0 0 {name=MCb5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MCb6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 700 440 0 0 {name=Cw_cmp_m m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 800 0 0 {name=MCc1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MCc2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 920 0 0 {name=MCc3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1010 0 0 {name=MCc4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 790 0 0 {name=MCc5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 930 0 0 {name=MCc6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 700 890 0 0 {name=Cw_sdo m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MCd1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1250 0 0 {name=MCd2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1370 0 0 {name=MCd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1460 0 0 {name=MCd4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1240 0 0 {name=MCd5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1380 0 0 {name=MCd6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 700 1340 0 0 {name=Cw_sdo_valid m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1700 0 0 {name=MCe1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1700 0 0 {name=MCe2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1820 0 0 {name=MCe3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1910 0 0 {name=MCe4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1690 0 0 {name=MCe5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1830 0 0 {name=MCe6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 700 1790 0 0 {name=Cw_hold m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MR l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MRoff l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MC l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -73,12 +67,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -640 0 0 {name=MS5 l=1u w=0.3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -640 0 0 {name=MS6 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -570 0 0 {name=MOp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -430 0 0 {name=MOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 2700 -470 0 0 {name=Cw_rst_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
 T {meter rail header} -300 -1000 0 0 0.3 0.3 {}
 T {test inverter, drives the header gate} -300 -720 0 0 0.16 0.16 {}
 T {test inverter} -300 -480 0 0 0.16 0.16 {}
 T {thick-oxide header, leaks pA when off} 300 -880 0 0 0.16 0.16 {}
-T {estimated load of the meter's rail} 560 -680 0 0 0.16 0.16 {}
 T {isolation gates} -300 -300 0 0 0.3 0.3 {}
 T {Every gate runs from vdd so that its output is driven low while vddm is off. The test nMOS sits at the} -300 -270 0 0 0.2 0.2 {}
 T {bottom of each NAND stack, so an input left floating by the unpowered meter draws no current.} -300 -250 0 0 0.2 0.2 {}
@@ -88,37 +80,31 @@ T {nand stack} 160 30 0 0 0.16 0.16 {}
 T {test at the bottom, narrow for leakage} 160 150 0 0 0.16 0.16 {}
 T {output inverter} 540 -175 0 0 0.16 0.16 {}
 T {output inverter} 540 70 0 0 0.16 0.16 {}
-T {estimated wire load} 720 40 0 0 0.16 0.16 {}
 T {nand pull-up} 60 275 0 0 0.16 0.16 {}
 T {nand pull-up} 260 275 0 0 0.16 0.16 {}
 T {nand stack} 160 480 0 0 0.16 0.16 {}
 T {test at the bottom, narrow for leakage} 160 600 0 0 0.16 0.16 {}
 T {output inverter} 540 275 0 0 0.16 0.16 {}
 T {output inverter} 540 520 0 0 0.16 0.16 {}
-T {estimated wire load} 720 490 0 0 0.16 0.16 {}
 T {nand pull-up} 60 725 0 0 0.16 0.16 {}
 T {nand pull-up} 260 725 0 0 0.16 0.16 {}
 T {nand stack} 160 930 0 0 0.16 0.16 {}
 T {test at the bottom, narrow for leakage} 160 1050 0 0 0.16 0.16 {}
 T {output inverter} 540 725 0 0 0.16 0.16 {}
 T {output inverter} 540 970 0 0 0.16 0.16 {}
-T {estimated wire load} 720 940 0 0 0.16 0.16 {}
 T {nand pull-up} 60 1175 0 0 0.16 0.16 {}
 T {nand pull-up} 260 1175 0 0 0.16 0.16 {}
 T {nand stack} 160 1380 0 0 0.16 0.16 {}
 T {test at the bottom, narrow for leakage} 160 1500 0 0 0.16 0.16 {}
 T {output inverter} 540 1175 0 0 0.16 0.16 {}
 T {output inverter} 540 1420 0 0 0.16 0.16 {}
-T {estimated wire load} 720 1390 0 0 0.16 0.16 {}
 T {nand pull-up} 60 1625 0 0 0.16 0.16 {}
 T {nand pull-up} 260 1625 0 0 0.16 0.16 {}
 T {nand stack} 160 1830 0 0 0.16 0.16 {}
 T {test at the bottom, narrow for leakage} 160 1950 0 0 0.16 0.16 {}
 T {output inverter} 540 1625 0 0 0.16 0.16 {}
 T {output inverter} 540 1870 0 0 0.16 0.16 {}
-T {estimated wire load} 720 1840 0 0 0.16 0.16 {}
 T {Logic nMOS are minimum length and logic pMOS 0.5 um long, which gives the lowest leakage in this kit.} -300 2080 0 0 0.2 0.2 {}
-T {Cw capacitors are estimated wire loads.} -300 2110 0 0 0.2 0.2 {}
 T {reset delay} 1000 -1100 0 0 0.3 0.3 {}
 T {The 4 nA bank leg charges the timing capacitor to the trigger threshold in about 20 us.} 1000 -1060 0 0 0.2 0.2 {}
 T {diode for the 4 nA bank leg} 1000 -780 0 0 0.16 0.16 {}
@@ -136,7 +122,23 @@ T {feedback} 2240 -690 0 0 0.16 0.16 {}
 T {feedback, sets the rising threshold} 2240 -300 0 0 0.16 0.16 {}
 T {reset driver} 2540 -620 0 0 0.16 0.16 {}
 T {reset driver} 2540 -390 0 0 0.16 0.16 {}
-T {estimated wire load} 2720 -540 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=MCb7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MCb8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nand pull-up, hold_b} 1060 275 0 0 0.16 0.16 {}
+T {nand stack, hold_b between cmp and test} 1160 530 0 0 0.16 0.16 {}
+T {hold_b holds cmp_m low through hold, so that the first rising edge the meter sees after hold is the kick's} 1000 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 350 0 0 {name=l39 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1120 320 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 350 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 380 0 1 {name=l42 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 1080 520 0 0 {name=l43 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1120 490 0 1 {name=l44 sig_type=std_logic lab=cmp_stack_upper}
+C {lab_pin.sym} 1120 520 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 550 0 1 {name=l46 sig_type=std_logic lab=cmp_stack_lower}
+C {lab_pin.sym} 120 500 0 1 {name=l47 sig_type=std_logic lab=cmp_stack_upper}
+C {lab_pin.sym} 120 530 0 1 {name=l48 sig_type=std_logic lab=cmp_stack_lower}
+C {lab_pin.sym} 460 410 0 0 {name=l49 sig_type=std_logic lab=cmp_b}
+C {lab_pin.sym} 460 1760 0 0 {name=l50 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 200 -560 3 0 {name=l1 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} 180 20 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 -100 0 0 {name=l3 sig_type=std_logic lab=test}
@@ -252,7 +254,6 @@ N 120 410 320 410 {}
 N 120 440 120 410 {}
 N 120 470 180 470 {}
 N 120 50 120 80 {}
-N 120 500 120 530 {}
 N 120 560 150 560 {}
 N 120 590 120 650 {}
 N 120 650 150 650 {}
@@ -380,10 +381,8 @@ N 2520 -540 2520 -500 {}
 N 2520 -570 2550 -570 {}
 N 2520 -600 2520 -900 {}
 N 2520 -900 2550 -900 {}
-N 2550 -100 2700 -100 {}
 N 2550 -430 2550 -100 {}
 N 2550 -570 2550 -900 {}
-N 2700 -440 2700 -100 {}
 N 2700 -500 2800 -500 {}
 N 280 -100 260 -100 {}
 N 280 1250 260 1250 {}
@@ -466,7 +465,6 @@ N 480 1240 460 1240 {}
 N 480 1690 460 1690 {}
 N 480 340 460 340 {}
 N 480 790 460 790 {}
-N 50 -400 600 -400 {}
 N 50 -530 50 -400 {}
 N 50 -670 50 -800 {}
 N 50 -800 320 -800 {}
@@ -516,32 +514,21 @@ N 520 860 700 860 {}
 N 520 930 550 930 {}
 N 520 960 520 1100 {}
 N 550 -110 550 -200 {}
-N 550 1100 700 1100 {}
 N 550 1240 550 1150 {}
 N 550 1380 550 1550 {}
-N 550 1550 700 1550 {}
 N 550 1690 550 1600 {}
 N 550 1830 550 2000 {}
-N 550 200 700 200 {}
-N 550 2000 700 2000 {}
 N 550 30 550 200 {}
 N 550 340 550 250 {}
 N 550 480 550 650 {}
-N 550 650 700 650 {}
 N 550 790 550 700 {}
 N 550 930 550 1100 {}
-N 600 -540 600 -400 {}
 N 600 -600 800 -600 {}
 N 700 -40 900 -40 {}
 N 700 1310 900 1310 {}
-N 700 1370 700 1550 {}
 N 700 1760 900 1760 {}
-N 700 1820 700 2000 {}
-N 700 20 700 200 {}
 N 700 410 900 410 {}
-N 700 470 700 650 {}
 N 700 860 900 860 {}
-N 700 920 700 1100 {}
 N 80 1010 60 1010 {}
 N 80 110 60 110 {}
 N 80 1460 60 1460 {}

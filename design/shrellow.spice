@@ -1,16 +1,8 @@
-* Shrellow channel
-
-.include biquad.spice
+* Shrellow channel: the analog macro and the meter's logic
 
 .subckt shrellow vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd vss
 
-* filter and bias
-xfilter vin vstep vcm iref a0 a1 a2 test hold vout v1 icmp istep irst vdd vss biquad
-
-* test mode
-xstep vcm vstep test istep vdd vss step_ref
-xcmp vout vcm cmp test icmp vdd vss hyst_comp
-xpower test clk cmp irst sdo_m valid_m hold_m vddm clk_m cmp_m rst_n sdo sdo_valid hold vdd vss meter_power
-xmeter clk_m rst_n cmp_m sdo_m valid_m hold_m vddm vss meter_logic
+xchannel vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold sdo_m valid_m vddm vdd vss channel
+xmeter clk_m rst_n cmp_m sdo_m valid_m hold vddm vss meter_logic
 
 .ends shrellow

@@ -37,9 +37,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2640 20 0 0 {name=M2j l=10u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 20 0 0 {name=M2k l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 20 0 0 {name=M2l l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3120 20 0 0 {name=M2m l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=M3 l=10u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=M4 l=10u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {capa.sym} 2400 250 0 0 {name=Cw_vstep m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=M3a l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=M4a l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 150 0 0 {name=MOt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=MOs l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bias and enable} -300 -640 0 0 0.3 0.3 {}
@@ -76,12 +75,22 @@ T {mirror load} 1200 -320 0 0 0.3 0.3 {}
 T {Thick-oxide nMOS keep the diode above 4 UT at ff_hot, where a thin-oxide diode sits near 40 mV.} 1200 -280 0 0 0.2 0.2 {}
 T {mirror diode, large area for matching} 400 330 0 0 0.16 0.16 {}
 T {mirror output, same as M3} 1400 330 0 0 0.16 0.16 {}
-T {estimated wire load to in_mux} 2300 330 0 0 0.16 0.16 {}
-T {Cw capacitors are estimated wire loads.} 2300 350 0 0 0.2 0.2 {}
 T {off-state pull-down of the tail, minimum size; without it the tail floats and the channel DC point fails} 2900 230 0 0 0.16 0.16 {}
 T {off-state pull-down of vstep, minimum size, off in test mode} 1800 330 0 0 0.16 0.16 {}
 T {enable inverter} -380 130 0 0 0.16 0.16 {}
 T {enable inverter} -380 370 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=M3b l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 700 0 0 {name=M4b l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {second halves of the mirror, drawn ABBA with the first} 400 600 0 0 0.3 0.3 {}
+C {lab_pin.sym} 480 700 0 0 {name=l201 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 520 670 0 1 {name=l202 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 520 730 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 700 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 700 0 0 {name=l205 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 920 670 0 1 {name=l206 sig_type=std_logic lab=vstep}
+C {lab_pin.sym} 920 730 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 700 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 180 0 1 {name=l209 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 160 -300 0 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 510 -130 0 0 {name=l2 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 630 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -240,8 +249,6 @@ N 2340 50 2340 80 {}
 N 2340 80 2400 80 {}
 N 2370 -40 2500 -40 {}
 N 2370 20 2370 -40 {}
-N 2400 220 2400 80 {}
-N 2400 280 2400 400 {}
 N 2400 400 3420 400 {}
 N 2400 80 2440 80 {}
 N 2440 20 2440 80 {}

@@ -21,17 +21,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNPN l=0.13u w=0.3u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 2 0 {name=MPPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 2 0 {name=MPNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 1900 130 0 0 {name=Cw1 value=2f m=1 device=capacitor}
-C {capa.sym} 1840 30 2 0 {name=Cw2 value=2f m=1 device=capacitor}
 T {test inverter} -60 160 0 0 0.2 0.2 {}
 T {minimum size} -60 180 0 0 0.2 0.2 {}
 T {straight, test low} 280 -330 0 0 0.2 0.2 {}
 T {minimum length, carries only gate charge} 280 -310 0 0 0.2 0.2 {}
 T {crossed, test high} 680 -330 0 0 0.2 0.2 {}
 T {reverses Gm4 for oscillation} 680 -310 0 0 0.2 0.2 {}
-T {estimated wire load} 1820 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 180 1 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1840 -20 1 0 {name=l2 sig_type=std_logic lab=vss}
 N -100 160 560 160 {}
 N -100 330 -100 160 {}
 N -100 330 -40 330 {}
@@ -70,7 +66,6 @@ N 1520 0 1550 0 {}
 N 1520 30 1520 60 {}
 N 1520 60 1680 60 {}
 N 1550 0 1550 440 {}
-N 1550 440 1900 440 {}
 N 1600 -140 1600 -60 {}
 N 1600 -60 1680 -60 {}
 N 1650 0 1650 -240 {}
@@ -80,10 +75,8 @@ N 1680 60 1680 30 {}
 N 1680 60 1840 60 {}
 N 1760 0 1720 0 {}
 N 1760 300 1760 0 {}
-N 1840 0 1840 -20 {}
 N 1840 60 2000 60 {}
 N 1900 100 2000 100 {}
-N 1900 160 1900 440 {}
 N 20 180 50 180 {}
 N 20 200 20 180 {}
 N 20 260 20 300 {}

@@ -190,7 +190,83 @@ The last column says whether that run has been made on the current design.
      - carried in the code budget; the 1/20 µm diodes stay saturated.
      - testmode rows at every corner
      - yes; code_vs_period −0.29 counts at ff_hot
+   * - R3.1
+     - A tone at 1.4·vhi at A = 3 steps to A = 2 and rests at 0.93·vhi, but a
+       3-tick hold-off read through a two-flop synchroniser judges hi events
+       1.1 to 2.2 τ after the step, while the envelope is still 1.09·vhi, so
+       the loop steps again to A = 1 and stays 6 dB noisier. At 350 Hz 3τ is
+       11 ms against 3 ms.
+     - serious
+     - the latches are cleared at every step and hi is ignored for at least
+       3τ of the channel's own f0, counted from the step.
+     - Icarus loop case of a tone just below vhi at its right code, at tick
+       0.5, 1 and 2 kHz; the loop bench at the tile's lowest f0
+     - not built yet (agc mode)
+   * - R3.2
+     - In agc mode at A = 6 with a soft tone between the thresholds, lo fires
+       about 2800 times a second, and a detector node slewing at 1 nA through
+       a std cell's conducting band costs about 13 nW, ten times more near the
+       trip point, which the routed power report cannot see.
+     - serious
+     - every slow node stays inside lvl_det in starved stages with
+       hysteresis, and detections are held in starved latches that agc_ctrl
+       reads on tick.
+     - agc_power row from a transistor transient with a soft tone between
+       the thresholds and with a loud one
+     - not built yet (agc mode)
+   * - R3.3
+     - A skirt tone just below vlo at A = 1 steps up and its settling
+       overshoots by 12 to 17 %, so a sample with vhi/vlo under about 2.35
+       pumps by 6 dB. Small detector devices give σ(ratio) of 0.3 to 0.5.
+     - serious
+     - one shared detector slice for both thresholds with about twice the
+       channel's linear range, nominal ratio 3.5, at least 2.5 in every
+       sample.
+     - lvl_det rows over 30 samples at every corner; Icarus loop case of a
+       skirt tone at the step-up edge
+     - not built yet (agc mode)
+   * - R3.4
+     - g starting at 1 needs 320 ms of transistor transient before an agc
+       bench reaches A = 6, hours a corner at the testmode bench's rate.
+     - serious
+     - g is loaded from a[2:0] when the loop is enabled and when test falls.
+     - agc_attack from A = 6, about 10 ms at every corner; CI time stated
+     - not built yet (agc mode)
+   * - R3.5
+     - As a filter-bank tile at 350 Hz two periods are 571 clk cycles against
+       the 560-cycle time-out, so every die reads 1023; at 6 kHz one count is
+       3 % of f0.
+     - serious
+     - a static range setting sets the counted periods and scales the
+       time-out; the datasheet states test time and accuracy at each f0.
+     - testmode rows at the tile's lowest and highest f0
+     - not built yet (filter-bank tile)
+   * - R3.6
+     - With g = 6 under a soft sound, lowering a[2:0] to 3 leaves A at 6,
+       because no hi event comes; a = 0 under agc is undefined.
+     - minor
+     - g clamped to a[2:0] on every tick, never below 1 while a ≥ 1; a = 0
+       mutes in either mode.
+     - Icarus loop cases of the ceiling lowered and raised under signal, and
+       a = 0
+     - not built yet (agc mode)
+   * - R3.7
+     - A loud onset at A = 6 takes five single steps, about 17 ms at a 1 kHz
+       tick, with vout up to six times vhi.
+     - minor
+     - a hi step goes to ceil(g/2) (6, 3, 2, 1).
+     - agc_attack; Icarus attack case with its settling time
+     - not built yet (agc mode)
+   * - R3.8
+     - Below about 900 Hz v1 swings more than vout, so a 700 Hz tone of
+       83 mVrms at A = 6 overdrives Gm3 while vout stays under vhi.
+     - minor
+     - a small slice on v1 ORs into hi.
+     - Icarus loop case of a 700 Hz tone; lvl_det bench of the v1 threshold
+     - not built yet (agc mode)
 
 R2.1 comes from a second reading of the plan against the requirements, and
 R2.2 to R2.9 from the second review after the first circuit ran, also done
-without simulation in the review itself.
+without simulation in the review itself. R3.1 to R3.8 come from a third
+review, of the plan for agc mode and the filter-bank tile, again by reading
+and hand calculation alone.

@@ -165,16 +165,21 @@ rect m5 [expr {$axis - 0.5}] [expr {$level(vss) - 0.2}] [expr {$axis + 0.5}] [ex
 via via4 [expr {$axis - 0.15}] [expr {$level(vss) - 0.15}] [expr {$axis + 0.15}] [expr {$level(vss) + 0.15}]
 
 # Signal wires and channel tracks
+set ports {}
 foreach net {vout v1} {
     set xs [set ${net}_xs]
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
-    pin $net m4 [expr {$x0 - 0.2}] [expr {$wire_y($net) - 0.15}] [expr {$x1 + 0.2}] [expr {$wire_y($net) + 0.15}]
+    set rect [list [expr {$x0 - 0.2}] [expr {$wire_y($net) - 0.15}] [expr {$x1 + 0.2}] [expr {$wire_y($net) + 0.15}]]
+    pin $net m4 {*}$rect
+    dict set ports $net $rect
 }
 foreach net $channel_nets {
     set y $level($net)
     if {$net in {vdd vss vcm g1in g4p g4n}} {
-        pin $net m4 0.2 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}]
+        set rect [list 0.2 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}]]
+        pin $net m4 {*}$rect
+        dict set ports $net $rect
     } else {
         hwire m4 $y 0.4 [expr {$width - 0.4}]
     }
@@ -183,8 +188,12 @@ foreach net $channel_nets {
 # Word, test and enable ports
 foreach net $word_ports {
     set y [bank_y $net]
-    pin $net m4 0 [expr {$y - 0.15}] [expr {$bank_x + 0.6}] [expr {$y + 0.15}]
+    set rect [list 0 [expr {$y - 0.15}] [expr {$bank_x + 0.6}] [expr {$y + 0.15}]]
+    pin $net m4 {*}$rect
+    dict set ports $net $rect
 }
 
+# Port rectangles, all on Metal4, for the channel that places the core
+write_lanes filter_core $ports
 finish filter_core
 quit -noprompt

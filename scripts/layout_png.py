@@ -1,4 +1,4 @@
-# Generates doc/filter_core_layout.png from build/layout/filter_core.gds (make layout-png)
+# Generates doc/filter_core_layout.png and doc/channel_layout.png from their GDS (make layout-png)
 
 import sys
 
@@ -32,9 +32,14 @@ top = layout.top_cell()
 box = top.dbbox()
 
 # Block names under a dark plate, each centred on its block. The OTA stacks
-# are told apart by the x of their columns, left to right.
+# are told apart by the x of their columns, left to right. In the channel the
+# cells beside the core are too small for a name inside, so theirs go to the
+# right of the channel.
 stack_names = ["Gm1", "Gm3", "Gm2", "Gm4"]
+side_cells = ["swap", "in_mux", "hold_sw", "lag_trim", "step_ref", "hyst_comp", "meter_power"]
 columns = []
+labels = []
+side_x = box.right + 45
 for instance in top.each_inst():
     name = instance.cell.name
     bounds = instance.dbbox()
@@ -46,13 +51,16 @@ for instance in top.each_inst():
         else:
             columns.append(bounds)
     elif name == "bias_bank":
-        bank = bounds
+        labels.append(("bias bank", bounds.center()))
     elif name == "cap_pair":
-        capacitors = bounds
+        labels.append(("C1 and C2", bounds.center()))
+    elif name == "filter_core":
+        labels.append(("filter core", bounds.center()))
+    elif name in side_cells:
+        labels.append((name.replace("_", " "), db.DPoint(side_x, bounds.center().y)))
+        box = box + db.DBox(side_x - 45, bounds.bottom, side_x + 45, bounds.top)
 
-labels = [(name, column.center()) for name, column in zip(stack_names, sorted(columns, key=lambda b: b.left))]
-labels.append(("bias bank", bank.center()))
-labels.append(("C1 and C2", capacitors.center()))
+labels += [(name, column.center()) for name, column in zip(stack_names, sorted(columns, key=lambda b: b.left))]
 
 generator = db.TextGenerator.default_generator()
 text_layer = layout.layer(*text_layer_number)
