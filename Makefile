@@ -91,11 +91,21 @@ test: all
 
 # The specification's crossings, run once outside CI: slow and cold at high
 # supply, fast and hot at low supply, and each extreme of the transistors with
-# the other extreme of the passives (plain ngspice on the decks signoff wrote)
+# the other extreme of the passives (plain ngspice on the decks signoff wrote).
+# The long testmode and thd benches run at the two supply crossings only, side
+# by side.
 CROSSING_BENCHES := ac codes noise ring powerup ota ota_dc
+SUPPLY_CROSSING_BENCHES := testmode thd
 crossings: all
 	@mkdir -p build/crossings
-	status=0; \
+	status=0; pids=; \
+	for bench in $(SUPPLY_CROSSING_BENCHES); do \
+		signoff sim signoff/shrellow.toml $$bench --corner ss_cold --samples 0 --at vdd=1.32 \
+			--out build/crossings/$$bench.ss_cold_1v32 >build/crossings/$$bench.ss_cold_1v32.log 2>&1 & pids="$$pids $$!"; \
+		signoff sim signoff/shrellow.toml $$bench --corner ff_hot --samples 0 --at vdd=1.08 \
+			--out build/crossings/$$bench.ff_hot_1v08 >build/crossings/$$bench.ff_hot_1v08.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/shrellow.toml $$bench --corner ss_cold --at vdd=1.32 >build/crossings/$$bench.ss_cold_1v32.log 2>&1 || status=1; \
 		signoff sim signoff/shrellow.toml $$bench --corner ff_hot --at vdd=1.08 >build/crossings/$$bench.ff_hot_1v08.log 2>&1 || status=1; \

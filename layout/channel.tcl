@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 set folder [file join [file dirname [info script]] .. build layout]
-set cells {meter_power hyst_comp step_ref in_mux swap hold_sw lag_trim}
-foreach cell [concat filter_core $cells] {
+set cells {meter_power step_ref in_mux swap hold_sw lag_trim}
+set under {hyst_comp}
+foreach cell [concat filter_core $cells $under] {
     gds read [file join $folder $cell.gds]
     set lanes($cell) [read_lanes $cell]
 }
@@ -23,12 +24,12 @@ set nets {
 
 # Vertical Metal5 spines to the right of the cells, analog nets nearest,
 # logic farthest, so the meter's lines stay away from vout and v1
-set spines {vout v1 vcm g1in g4p g4n vin vstep hold cmp vdd vss icmp istep irst test
+set spines {vout v1 vcm g1in g4p g4n vin vstep hold cmp vdd vss istep irst test
             clk clk_m cmp_m rst_n sdo_m valid_m hold_m vddm sdo sdo_valid}
 set top_pins {vin vout vcm}
 set bottom_pins {test clk clk_m cmp_m rst_n sdo_m valid_m hold_m vddm sdo sdo_valid vdd vss}
 set core_nets {vdd vss vcm g1in g4p g4n vout v1}
-set word_nets {test icmp istep irst}
+set word_nets {test istep irst}
 set left_pins {iref a0 a1 a2}
 
 proc lane {cell key} {
@@ -40,9 +41,16 @@ proc middle {rect} {
     list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
 }
 
-# Core, above a band of Metal4 tracks that carry the bank's test lines across
+# The comparator sits under the core, beside the bank's icmp port, because
+# its tail is that net: a long icmp run picked up enough coupling to move the
+# test code by a count. Below it a band of Metal4 tracks carries the bank's
+# test lines and cmp across to the right.
 set band_pitch 0.8
-set core_y [expr {2.0 + [llength $word_nets] * $band_pitch + 3.0}]
+set band_nets [concat $word_nets cmp]
+set under_y [expr {2.0 + [llength $band_nets] * $band_pitch + 2.0}]
+lassign [lane hyst_comp bbox] - - - under_h
+set under_band [expr {[dict size [dict get $nets hyst_comp]] * $band_pitch + 1.0}]
+set core_y [expr {$under_y + $under_h + $under_band + 2.0}]
 place_at filter_core core 0 $core_y
 lassign [lane filter_core bbox] - - core_w core_h
 proc core_rect {net} {
@@ -184,6 +192,21 @@ foreach cell $cells {
 }
 set top [expr {max($y, $core_y + $core_h) + 2.0}]
 
+# Left spines of the comparator's nets, outside the bank's test lanes
+place_at hyst_comp hyst_comp 3.0 $under_y
+set at(hyst_comp) [list 3.0 $under_y]
+set index 0
+foreach net $word_nets {
+    set left_spine($net) [expr {-1.0 - $index * $band_pitch}]
+    incr index
+}
+foreach net {icmp cmp vss vdd vcm vout} {
+    set left_spine($net) [expr {-1.0 - $index * $band_pitch}]
+    set left_reach($net) {}
+    incr index
+}
+set left [expr {-1.0 - $index * $band_pitch - 0.5}]
+
 # Spine positions
 set spine_x0 [expr {$column_right + 2.0}]
 set index 0
@@ -216,10 +239,27 @@ dict for {cell map} $nets {
         } else {
             via3 $x $y
         }
-        hwire m4 $y $x $spine($net)
-        via4_at $spine($net) $y
-        lappend reach($net) $y
+        if {$cell in $under} {
+            hwire m4 $y $x $left_spine($net)
+            via4_at $left_spine($net) $y
+            if {$net ni $word_nets} {
+                lappend left_reach($net) $y
+            }
+        } else {
+            hwire m4 $y $x $spine($net)
+            via4_at $spine($net) $y
+            lappend reach($net) $y
+        }
     }
+}
+
+# The comparator's nets from the core's left edge
+foreach net {icmp vss vdd vcm vout} {
+    lassign [core_rect $net] x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    hwire m4 $y $left_spine($net) $x0
+    via4_at $left_spine($net) $y
+    lappend left_reach($net) $y
 }
 
 # Core nets from the core's right edge
@@ -231,24 +271,30 @@ foreach net $core_nets {
     lappend reach($net) $y
 }
 
-# Bank lines from the core's left edge, down and under the core
+# Bank lines from the core's left edge, and cmp from the comparator, down
+# and under the core
 set index 0
-foreach net $word_nets {
-    lassign [core_rect $net] x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2.0}]
-    set x [expr {-1.0 - $index * $band_pitch}]
+foreach net $band_nets {
+    set x $left_spine($net)
     set band_y [expr {2.0 + $index * $band_pitch}]
-    hwire m4 $y $x $x0
-    vwire m5 $x $band_y $y
-    foreach at_y [list $y $band_y] {
-        via via4 [expr {$x - 0.15}] [expr {$at_y - 0.15}] [expr {$x + 0.15}] [expr {$at_y + 0.15}]
+    if {$net in $word_nets} {
+        lassign [core_rect $net] x0 y0 x1 y1
+        set y [expr {($y0 + $y1) / 2.0}]
+        hwire m4 $y $x $x0
+        via4_at $x $y
+        vwire m5 $x $band_y $y
+    } else {
+        lappend left_reach($net) $band_y
     }
+    via4_at $x $band_y
     hwire m4 $band_y $x $spine($net)
-    via via4 [expr {$spine($net) - 0.15}] [expr {$band_y - 0.15}] [expr {$spine($net) + 0.15}] [expr {$band_y + 0.15}]
+    via4_at $spine($net) $band_y
     lappend reach($net) $band_y
     incr index
 }
-set left [expr {-1.0 - $index * $band_pitch - 1.0}]
+foreach net [array names left_reach] {
+    vwire m5 $left_spine($net) {*}$left_reach($net)
+}
 
 # Spines, with the channel's pins at their ends
 foreach net $spines {
