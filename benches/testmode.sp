@@ -22,7 +22,7 @@ va2 a2_pin 0 0
 va1 a1_pin 0 0
 va0 a0_pin 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0 + 20n} 0)
 vtest test_pin 0 pwl(0 0 {t_test} 0 {t_test + 20n} {vdd})
-vclk clk_pin 0 pulse(0 {vdd} {t_test - 97.5u} 50n 50n 4.95u 10u)
+vclk clk_pin 0 pulse(0 {vdd} {t_test - 17.5u} 50n 50n 4.95u 10u)
 ra2 a2_pin a2 1k
 ra1 a1_pin a1 1k
 ra0 a0_pin a0 1k
@@ -39,6 +39,11 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 * run. The bandpass f0 comes from benches/ac.sp, run beside it on the same
 * netlist, corner and seed by scripts/testmode.tcl.
 save v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)
+
+* ngspice drops trtol to 1 once the deck holds the XSPICE meter, which makes
+* every clock edge in test mode about 1.5 times as slow. xtrtol keeps the 7
+* of every other bench, and the code and its errors print the same with it.
+set xtrtol=7
 
 * stop 130 us after the first word starts, ten clock cycles and a margin
 stop when v(sdo_valid) > 0.5

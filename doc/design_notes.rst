@@ -327,6 +327,22 @@ First code one period late
    choose the comparator's state, so its t_code_ms is the worst case only
    by chance. Holding cmp low during hold would remove the dependence.
 
+f0 4.8 % below 1.4 kHz
+   With a reference diode of 8 units, Iτ was 28 units of 0.5 nA and f0 at tt
+   came out at 1332.7 Hz on the extracted core, 4.8 % below the specified
+   1.4 kHz. A channel of a bank mistuned by that much reads its 1.4 kHz tone on the skirt, which cost
+   the channel row 5 of its 8.5 %. Every bank current is a ratio to the
+   reference diode, so the diode alone is made smaller: 7 units with a
+   two-unit and an eight-unit series chain, 7.625 units in all, which raises
+   every leg by 8/7.625 and leaves Q and A, both bank ratios, where they
+   were. An ac run of the extracted core with iref scaled by the same factor
+   gave 1396.5 Hz, Q 3.986 and a gain of 1.005 at tt. The extracted channel
+   gives 1386.1 Hz, because the cells around the core and their wiring add
+   about 0.4 pF on vout (``signoff sim signoff/shrellow.toml testmode --corner
+   tt``, whose bandpass f0 comes from the ac bench). The bank
+   grows by two rows of units, and power at A = 6 rises from 143.2 to
+   149.9 nW (``signoff sim`` of the power bench).
+
 Benches and co-simulation
 -------------------------
 
@@ -735,3 +751,83 @@ Leakage of the meter above the review's estimate
    ``$isunknown({sdo, sdo_valid})`` returned 1 with both outputs at 0, and
    the first logic bench reported unknown outputs in every case. The
    testbenches take ``$isunknown`` of a vector assigned from the outputs.
+
+Layout of the channel
+---------------------
+
+The seven cells around the core are drawn with Metal1 to Metal3 only, their
+pins on Metal3, so that the channel routes over them on Metal4 and Metal5.
+Each cell's pins leave either straight to the right or up through a band of
+Metal4 tracks above the cell, to one Metal5 spine a net to the right of the
+column. Failures met on the way:
+
+Devices off their row
+   With a single gate contact the kit's generator centres a device on its
+   bounding box, not on its channel, and the switch cells' devices landed
+   0.095 µm off their rows with Metal1 spacing errors. The device is placed
+   once, measured and placed again with its channel on the row.
+
+Via enclosures
+   A bare 0.3 µm via1 or via2 with no metal grown around it failed Magic's
+   enclosure rules, and so did a via3 stacked on a via4 in lag_trim. Metal
+   is grown 0.05 µm around each cut (the ``stack`` procedure does it for a
+   stack), which widened the switch cells' column pitch to 2.0 µm.
+
+Metal2 notches
+   A 0.3 µm riser between two 0.4 µm via pads left 0.05 µm notches (M2.b).
+   Risers are as wide as the pads.
+
+Unequal coupling in hold_sw
+   In the first hold_sw, vout coupled 0.80 fF to hold and v1 only 0.22 fF,
+   because a short hold track ran beside v1 alone, so charge injection would
+   have differed on the two nets. The hold track runs the full width, which
+   gives 0.83 and 0.77 fF. swap got mirrored columns and full-width tracks
+   for the same reason: outp and outn carry 4.94 and 4.93 fF.
+
+Off-grid devices
+   Taking the centre of a label's 5 nm box put every device of hyst_comp,
+   step_ref and meter_power 2.5 nm off the grid, with Metal1 slivers. The
+   label's corner is used.
+
+Gate contacts under the Metal1 minimum area
+   With the generator's own vias turned off, both gate contacts of a bare
+   device are under the Metal1 minimum area. Each gets a pad of at least
+   0.26 × 0.36 µm.
+
+N-well spacing
+   Separate n-wells of one net 0.7 µm apart broke NBL.b (1.5 µm). Wells of
+   one net in adjacent rows merge, and rows with several segments are 1.6 µm
+   apart.
+
+Open top plate of the reset capacitor
+   A 0.42 µm TopVia1 area in meter_power got no cut from Magic, which needs
+   0.62 µm, and LVS found the capacitor's top plate open. The area is 0.62 µm.
+
+Implant past the cell's box
+   The bottom substrate tie's p+ implant reached 30 nm below the cell, so the
+   GDS box began at y = −0.03 and the channel would have placed the cell
+   off by that much. The Metal1 over each tie strip reaches 0.03 µm past the
+   tie, and every cell's box begins at (0, 0).
+
+Pins that cannot leave to the right
+   The switch cells put their pins in two staggered columns at the cell's
+   right edge, and the other three in two staggered rows along the top edge,
+   where a Metal4 run to the right from one pin would cross the pads of the
+   pins beside it. channel.tcl checks each run against the other pins and the
+   capacitor, takes top-edge pins up through a band of tracks, one track a
+   pin, and flips lag_trim, whose pins sit left of its capacitor.
+
+A long comparator tail moved the test code by a count
+   In the first channel layout the comparator sat in the column to the right
+   of the core, and its tail, the bank's icmp leg, ran from the bank's port
+   at the core's left edge under the whole core and up a spine, 157 fF of
+   wiring with couplings to istep, Gm4's tail t4 and vout. At tt the first
+   code read 143 against a two-period time of 144.64 counts (−1.64 counts,
+   +0.77 % on f0), where the schematic cells had given +0.27 counts. The
+   same run with every capacitor on icmp taken out of the extracted netlist
+   gave 144 and −0.61 counts, so the comparator now sits under the core
+   beside the icmp port, with its inputs on spines at the core's left edge
+   and cmp taken to meter_power along the band under the core. icmp keeps
+   80 fF, most of it inside the bank, and the testmode bench at tt gives
+   code 144, −0.87 counts and +0.20 % (``signoff sim signoff/shrellow.toml
+   testmode --corner tt``).

@@ -34,7 +34,7 @@ box = top.dbbox()
 # Block names under a dark plate, each centred on its block. The OTA stacks
 # are told apart by the x of their columns, left to right. In the channel the
 # cells beside the core are too small for a name inside, so theirs go to the
-# right of the channel.
+# right of the channel, all but the comparator's under the core.
 stack_names = ["Gm1", "Gm3", "Gm2", "Gm4"]
 side_cells = ["swap", "in_mux", "hold_sw", "lag_trim", "step_ref", "hyst_comp", "meter_power"]
 columns = []
@@ -56,6 +56,8 @@ for instance in top.each_inst():
         labels.append(("C1 and C2", bounds.center()))
     elif name == "filter_core":
         labels.append(("filter core", bounds.center()))
+    elif name in side_cells and bounds.right < side_x - 145:
+        labels.append((name.replace("_", " "), bounds.center()))
     elif name in side_cells:
         labels.append((name.replace("_", " "), db.DPoint(side_x, bounds.center().y)))
         box = box + db.DBox(side_x - 45, bounds.bottom, side_x + 45, bounds.top)

@@ -1,6 +1,8 @@
 # Share of each block of the filter core in the spread of Q, from ac runs in
 # which only that block keeps its mismatch
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval split {
     # instance names in filter_core that make up each block
     variable blocks {
@@ -11,19 +13,6 @@ namespace eval split {
         bank {^xbank}          capacitors {^xcap}
         all {.}
     }
-}
-
-proc split::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc split::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Every kit device of the cells loses its mismatch, and each subcircuit gets
@@ -97,8 +86,8 @@ proc split::q_from_log {text} {
 # RUN_FOLDER is a mismatch sample folder of the ac bench written by signoff sim
 proc split::main {run_folder out_folder seeds jobs} {
     variable blocks
-    set deck [read_file [file join $run_folder run.sp]]
-    set cells [cells_without_mismatch [read_file [file join $run_folder cells.spice]]]
+    set deck [spice::read_file [file join $run_folder run.sp]]
+    set cells [cells_without_mismatch [spice::read_file [file join $run_folder cells.spice]]]
     # signoff keeps the OSDI loads in the .spiceinit of its spice folder
     set init [file join [file dirname [file dirname [file dirname $run_folder]]] spice .spiceinit]
     if {![file readable $init]} {
@@ -110,22 +99,22 @@ proc split::main {run_folder out_folder seeds jobs} {
             set folder [file join $out_folder $block seed_$seed]
             file mkdir $folder
             # filter_core is a listed cell, so it sits among the cells
-            write_file [file join $folder cells.spice] [deck_for_block $cells $pattern]
+            spice::write_file [file join $folder cells.spice] [deck_for_block $cells $pattern]
             set text $deck
             regsub -line {^\.option seed=\d+} $text ".option seed=$seed" text
-            write_file [file join $folder run.sp] $text
+            spice::write_file [file join $folder run.sp] $text
             file copy -force $init $folder
             lappend runs $folder
         }
     }
     set list [file join $out_folder runs.txt]
-    write_file $list [join $runs \n]\n
+    spice::write_file $list [join $runs \n]\n
     exec xargs -P $jobs -I @ sh -c {cd "@" && ngspice -b run.sp > run.log 2>&1} < $list
     puts [format "%-12s %8s %8s" block sigma_q runs]
     foreach {block pattern} $blocks {
         set values {}
         for {set seed 1} {$seed <= $seeds} {incr seed} {
-            lappend values [q_from_log [read_file [file join $out_folder $block seed_$seed run.log]]]
+            lappend values [q_from_log [spice::read_file [file join $out_folder $block seed_$seed run.log]]]
         }
         puts [format "%-12s %8.4f %8d" $block [sigma $values] [llength $values]]
     }

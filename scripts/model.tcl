@@ -168,12 +168,7 @@ proc model::curve {folder name} {
 # into count runs of the inner sweep
 proc model::segments {folder name count} {
     set path [file join $folder $name]
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [spice::read_file $path table] \n]
     set xs {}
     set ys {}
     foreach line $lines {
@@ -258,68 +253,6 @@ proc model::input_noise {parameters gm1 go1 out v1 source} {
     return [expr {sqrt($total) / $peak}]
 }
 
-# Runs decks as ngspice runs, at most two at a time, each on one thread, and
-# returns a dict of their logs. Each job is a name and a composed deck.
-proc model::run_decks {folder jobs} {
-    variable finished
-    variable status
-    set waiting $jobs
-    set running 0
-    array unset status
-    while {[llength $waiting] > 0 || $running > 0} {
-        while {[llength $waiting] > 0 && $running < 2} {
-            set waiting [lassign $waiting name text]
-            set channel [open [file join $folder $name.sp] w]
-            puts $channel $text
-            close $channel
-            set command [list sh -c "cd '$folder' && exec stdbuf -oL ngspice -b $name.sp >$name.log 2>&1"]
-            set pipe [open |$command r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list model::deck_done $pipe $name]
-            incr running
-        }
-        vwait model::finished
-        incr running -1
-    }
-
-    set logs {}
-    foreach {name text} $jobs {
-        set log [file join $folder $name.log]
-        set output ""
-        if {[file readable $log]} {
-            set channel [open $log r]
-            set output [read $channel]
-            close $channel
-        }
-        set found [spice::problems $output]
-        if {[llength $found] > 0} {
-            error "ngspice, $name: [lindex $found 0] (see $log)"
-        }
-        if {$status($name) ne ""} {
-            error "ngspice, $name: $status($name) (see $log)"
-        }
-        if {![regexp -nocase {doing analysis at temp} $output]} {
-            error "ngspice, $name: no analysis ran (see $log)"
-        }
-        dict set logs $name $output
-    }
-    return $logs
-}
-
-proc model::deck_done {pipe name} {
-    variable finished
-    variable status
-    read $pipe
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        set status($name) [lindex [split $message \n] 0]
-    } else {
-        set status($name) ""
-    }
-    set finished $name
-}
-
 # Block runs of the core with its ports held and of the nodes with their cells,
 # then the transistors' ac f0. Returns the model's parameters, the fits, the
 # test legs, the noise spectra and the f0 as a dict.
@@ -334,7 +267,7 @@ proc model::blocks {folder header netlist sweep} {
     foreach name $decks {
         lappend jobs $name [spice::compose [file join $benches $name.sp] $header $netlist $folder]
     }
-    set logs [model::run_decks $folder $jobs]
+    set logs [spice::run_all $folder $jobs 2]
     foreach name [lsearch -all -inline -glob $decks model_*] {
         if {$name eq "model_nodes" || $name eq "model_trim"} continue
         if {![regexp {block runs done} [dict get $logs $name]]} {

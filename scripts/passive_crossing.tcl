@@ -1,14 +1,9 @@
 # Reruns a bench deck that signoff sim wrote with the capacitor and resistor
 # corners swapped to the other extreme, in plain ngspice
 
-namespace eval crossing {}
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
-proc crossing::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval crossing {}
 
 # Replaces the corner of one kit library section, which must be there
 proc crossing::swap_section {deck library old new} {
@@ -23,7 +18,7 @@ proc crossing::swap_section {deck library old new} {
 # usage: tclsh passive_crossing.tcl RUN_FOLDER OUT_FOLDER CAP RES
 # RUN_FOLDER is a corner folder of a bench written by signoff sim
 proc crossing::main {run_folder out_folder cap res} {
-    set deck [read_file [file join $run_folder run.sp]]
+    set deck [spice::read_file [file join $run_folder run.sp]]
     if {![regexp -line {cornerCAP\.lib (cap_\w+)} $deck -> old_cap] || ![regexp -line {cornerRES\.lib (res_\w+)} $deck -> old_res]} {
         error "no capacitor or resistor section in $run_folder/run.sp"
     }
@@ -38,11 +33,9 @@ proc crossing::main {run_folder out_folder cap res} {
         error "no .spiceinit at $init"
     }
     file copy -force $init $out_folder
-    set channel [open [file join $out_folder run.sp] w]
-    puts -nonewline $channel "* passives at cap_$cap and res_$res\n$deck"
-    close $channel
+    spice::write_file [file join $out_folder run.sp] "* passives at cap_$cap and res_$res\n$deck"
     set status [catch {exec sh -c "cd '$out_folder' && exec ngspice -b run.sp > run.log 2>&1"}]
-    set log [read_file [file join $out_folder run.log]]
+    set log [spice::read_file [file join $out_folder run.log]]
     if {$status || [regexp -line {^Error|failed!} $log]} {
         error "ngspice failed in $out_folder, see run.log"
     }

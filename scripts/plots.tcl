@@ -8,24 +8,10 @@
 # line added, because signoff keeps no waveforms of them. THD and the test-mode
 # waveform are read from what the run left.
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval plots {
     variable corner tt
-}
-
-proc plots::slurp {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc plots::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # a copy of one run's deck with extra lines before each line that matches
@@ -40,7 +26,7 @@ proc plots::rerun {run bench work pattern extra} {
 
     set lines {}
     set found 0
-    foreach line [split [slurp [file join $source run.sp]] \n] {
+    foreach line [split [spice::read_file [file join $source run.sp]] \n] {
         if {[regexp $pattern $line]} {
             lappend lines $extra
             incr found
@@ -50,12 +36,12 @@ proc plots::rerun {run bench work pattern extra} {
     if {!$found} {
         error "$bench deck has no line matching $pattern"
     }
-    spit [file join $folder run.sp] [join $lines \n]
+    spice::write_file [file join $folder run.sp] [join $lines \n]
 
     if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
         error "$bench rerun failed: $message (see [file join $folder run.log])"
     }
-    set log [slurp [file join $folder run.log]]
+    set log [spice::read_file [file join $folder run.log]]
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         error "$bench rerun: $line"
     }
@@ -65,7 +51,7 @@ proc plots::rerun {run bench work pattern extra} {
 # wrdata columns: x y pairs, one line per point
 proc plots::columns {path} {
     set rows {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [spice::read_file $path] \n] {
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 2 || ![string is double -strict [lindex $fields 0]]} {
@@ -146,17 +132,16 @@ proc plots::noise {run work out} {
 # THD over input level at A = 1, from the thd command's log
 proc plots::thd {run out work} {
     variable corner
-    set log [slurp [file join $run spec thd $corner command.log]]
+    set log [spice::read_file [file join $run spec thd $corner command.log]]
     set data [file join $work thd.dat]
-    set channel [open $data w]
-    set points 0
+    set points {}
     foreach {- whole fraction value} [regexp -all -inline -line {^thd_(\d+)p(\d+)_pct = (\S+)$} $log] {
-        puts $channel "$whole.$fraction $value"
-        incr points
+        lappend points [list $whole.$fraction $value]
     }
-    close $channel
-    if {$points < 3} {
-        error "thd log has $points levels"
+    # the search runs its levels out of order
+    spice::write_file $data [join [lmap point [lsort -real -index 0 $points] {join $point}] \n]\n
+    if {[llength $points] < 2} {
+        error "thd log has [llength $points] levels"
     }
     if {![regexp -line {^vin_max_mvrms = (\S+)$} $log -> limit]} {
         error "thd log has no vin_max_mvrms"
@@ -180,7 +165,7 @@ proc plots::thd {run out work} {
 proc plots::testmode {run out work} {
     variable corner
     set folder [file join $run spec testmode $corner]
-    set log [slurp [file join $folder command.log]]
+    set log [spice::read_file [file join $folder command.log]]
     if {![regexp -line {^code = (\d+)$} $log -> code]} {
         error "testmode log has no code"
     }

@@ -12,12 +12,7 @@ proc spice::inline {path {depth 0}} {
     if {$depth > 20} {
         error "includes nest more than 20 deep at $path"
     }
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_file $path]
     set text [string map [list "\${ROOT}" $root] $text]
     regsub -all {\$ROOT\M} $text $root text
 
@@ -93,36 +88,75 @@ proc spice::problems {text} {
     return $found
 }
 
-# Runs NAME.sp in folder on one thread (signoff's own start-up file sets it),
-# and returns the log. Any problem in the log, or a non-zero exit, is an error.
+# Runs each job, a name and a deck, as NAME.sp in folder, at most parallel
+# runs at a time and each on one thread (signoff's own start-up file sets it).
+# Returns a dict of the logs once every run has ended.
+proc spice::run_all {folder jobs {parallel 1}} {
+    variable finished
+    variable status
+    array unset status
+    set waiting $jobs
+    set running 0
+    while {[llength $waiting] > 0 || $running > 0} {
+        while {[llength $waiting] > 0 && $running < $parallel} {
+            set waiting [lassign $waiting name text]
+            spice::write_file [file join $folder $name.sp] $text\n
+            # stdbuf keeps a message on stderr from landing inside a printed
+            # number. The shell stays until ngspice ends, so the pipe closes then.
+            set command {cd "$1" || exit 1; stdbuf -oL ngspice -b "$2.sp" >"$2.log" 2>&1; exit $?}
+            set pipe [open |[list sh -c $command sh $folder $name] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list spice::ended $pipe $name]
+            incr running
+        }
+        vwait spice::finished
+        incr running -1
+    }
+
+    set logs {}
+    foreach {name text} $jobs {
+        dict set logs $name [spice::log $folder $name $status($name)]
+    }
+    return $logs
+}
+
+proc spice::ended {pipe name} {
+    variable finished
+    variable status
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        set status($name) [lindex [split $message \n] 0]
+    } else {
+        set status($name) ""
+    }
+    set finished $name
+}
+
+# One run, as spice::run_all
 proc spice::run {folder name text} {
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
+    return [dict get [spice::run_all $folder [list $name $text]] $name]
+}
 
-    set here [pwd]
-    cd $folder
-    # stdbuf keeps a message on stderr from landing inside a printed number
-    set status [catch {exec stdbuf -oL ngspice -b $name.sp >& $name.log} message]
-    cd $here
-
+# The log of NAME.sp run in folder, failure being the message of a non-zero
+# exit. A problem in the log, a failed exit or a run in which no analysis
+# started is an error.
+proc spice::log {folder name {failure {}}} {
+    set path [file join $folder $name.log]
     set output ""
-    if {[file readable $log]} {
-        set channel [open $log r]
-        set output [read $channel]
-        close $channel
+    if {[file readable $path]} {
+        set output [spice::read_file $path]
     }
     set found [spice::problems $output]
     if {[llength $found] > 0} {
-        error "ngspice, $name: [lindex $found 0] (see $log)"
+        error "ngspice, $name: [lindex $found 0] (see $path)"
     }
-    if {$status != 0} {
-        error "ngspice, $name: [lindex [split $message \n] 0] (see $log)"
+    if {$failure ne ""} {
+        error "ngspice, $name: $failure (see $path)"
     }
     if {![regexp -nocase {doing analysis at temp} $output]} {
-        error "ngspice, $name: no analysis ran (see $log)"
+        error "ngspice, $name: no analysis ran (see $path)"
     }
     return $output
 }
@@ -154,4 +188,21 @@ proc spice::environment {} {
         lappend found $::env($name)
     }
     return $found
+}
+
+# Text of a file that must be there, what naming it in the error
+proc spice::read_file {path {what file}} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

@@ -86,14 +86,114 @@ proc thd::search {simulate first ratio count bound} {
     return [list $levels $percents]
 }
 
+# Levels that close in on the first level at which THD passes bound, each
+# where a power law through the level closest to the bound and its nearest
+# neighbour crosses it. The aim is 15 % past the bound until two levels
+# straddle it and 2 % past after, so that the straddle closes from both ends.
+# The first slope is 1 because the channel's THD grows about in proportion to
+# the level up to 2 % (mostly second harmonic). simulate is as for
+# thd::search. Returns {levels percents} in the order run.
+proc thd::bracket {simulate first bound count {lowest 10.0} {highest 320.0}} {
+    if {$lowest <= 0 || $first < $lowest || $first > $highest || $bound <= 0 || $count < 1} {
+        error "a bracketing search needs a first level within a range above 0, a bound above 0 and a count of 1 or more"
+    }
+    set levels {}
+    set percents {}
+    set level [format %.3f $first]
+    while {$level ne "" && [llength $levels] < $count} {
+        set percent [{*}$simulate $level]
+        if {![string is double -strict $percent] || $percent < 0 || [regexp -nocase {nan|inf} $percent]} {
+            error "THD at $level mVrms reads '$percent'"
+        }
+        lappend levels $level
+        lappend percents $percent
+        set level [thd::next_level $levels $percents $bound $lowest $highest]
+    }
+    return [list $levels $percents]
+}
+
+# The level that thd::bracket runs next, or nothing once the straddling
+# levels are close enough for thd::largest_level's straight line to find the
+# crossing within 0.2 % of the power law's, or an end of the range has been
+# run. The crossing is the first upward one, as thd::largest_level takes it.
+proc thd::next_level {levels percents bound lowest highest} {
+    if {[llength $levels] == 0 || [llength $levels] != [llength $percents]} {
+        error "levels and THD values do not pair up"
+    }
+    set floor [expr {1e-6 * $bound}]
+    set pairs [lsort -real -index 0 [lmap level $levels percent $percents {
+        list $level [expr {max($percent, $floor)}]
+    }]]
+    set under {}
+    set over {}
+    foreach pair $pairs {
+        if {[lindex $pair 1] > $bound} {
+            set over $pair
+            break
+        }
+        set under $pair
+    }
+
+    # done once a straight line and the power law agree
+    if {$under ne "" && $over ne ""} {
+        lassign $under low low_percent
+        lassign $over high high_percent
+        set line [expr {$low + ($high - $low) * ($bound - $low_percent) / ($high_percent - $low_percent)}]
+        set slope [expr {log($high_percent / $low_percent) / log($high / $low)}]
+        set law [expr {$low * ($bound / $low_percent) ** (1.0 / $slope)}]
+        if {abs($line / $law - 1) <= 0.002} {
+            return {}
+        }
+        set margin 1.02
+        set candidates [list $under $over]
+    } else {
+        set margin 1.15
+        set candidates $pairs
+    }
+
+    # the level that reads closest to the bound, and the level nearest to it
+    set anchor [lindex [lsort -real -index 1 [lmap pair $candidates {
+        list $pair [expr {abs(log([lindex $pair 1] / $bound))}]
+    }]] 0 0]
+    lassign $anchor level percent
+    set slope 1.0
+    set neighbours [lsort -real -index 1 [lmap pair $pairs {
+        list $pair [expr {abs(log([lindex $pair 0] / $level))}]
+    }]]
+    if {[llength $neighbours] > 1} {
+        lassign [lindex $neighbours 1 0] other other_percent
+        set fitted [expr {log($percent / $other_percent) / log($level / $other)}]
+        if {$fitted >= 0.5 && $fitted <= 8.0} {
+            set slope $fitted
+        }
+    }
+    set target [expr {$percent > $bound ? $bound / $margin : $bound * $margin}]
+    set next [expr {$level * ($target / $percent) ** (1.0 / $slope)}]
+
+    # within the straddle, or a bounded step towards the bound
+    if {$under ne "" && $over ne ""} {
+        set next [expr {min(max($next, $low), $high)}]
+    } elseif {$over eq ""} {
+        if {$level >= $highest} {
+            return {}
+        }
+        set next [expr {min(max($next, 1.05 * $level), 4.0 * $level, $highest)}]
+    } else {
+        if {$level <= $lowest} {
+            return {}
+        }
+        set next [expr {max(min($next, $level / 1.05), $level / 4.0, $lowest)}]
+    }
+    set next [format %.3f $next]
+    if {$next in [lmap pair $pairs {lindex $pair 0}]} {
+        return {}
+    }
+    return $next
+}
+
 proc thd::main {folder} {
     set list_file [file join $folder thd_levels.txt]
-    if {![file readable $list_file]} {
-        error "no level list $list_file"
-    }
-    set channel [open $list_file r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [spice::read_file $list_file "level list"] \n]
     set levels {}
     set percents {}
     foreach line $lines {
@@ -135,8 +235,8 @@ proc thd::simulate {folder header netlist frequency level} {
     return [thd::percent [dict get $table 0] [dict get $table 1] $frequency]
 }
 
-# Command bench thd: f0 from benches/ac.sp, then levels from 10 mVrms up in
-# steps of 3 dB. The eleventh and last level, 320 mVrms, swings vin 450 mV
+# Command bench thd: f0 from benches/ac.sp, then levels from 100 mVrms that
+# close in on 2 % THD, between 10 and 320 mVrms. 320 mVrms swings vin 450 mV
 # about vcm, which at 1.08 V leaves under 100 mV to either rail.
 proc thd::command {} {
     variable runs 0
@@ -144,15 +244,13 @@ proc thd::command {} {
     set log [spice::run $folder ac [spice::compose [file join $spice::root benches ac.sp] $header $netlist $folder]]
     set frequency [spice::value $log f0_hz]
 
-    set channel [open [file join $folder thd_levels.txt] w]
-    puts $channel "# level_mvrms frequency_hz file"
-    close $channel
-    set count 11
-    lassign [thd::search [list thd::simulate $folder $header $netlist $frequency] 10.0 [expr {sqrt(2)}] $count 2.0] levels percents
+    spice::write_file [file join $folder thd_levels.txt] "# level_mvrms frequency_hz file\n"
+    set count 8
+    lassign [thd::bracket [list thd::simulate $folder $header $netlist $frequency] 100.0 2.0 $count] levels percents
 
     thd::main $folder
     puts "levels_run = [llength $levels]"
-    puts "vin_max_lower_bound = [expr {[lindex $percents end] <= 2.0}]"
+    puts "vin_max_lower_bound = [expr {[tcl::mathfunc::max {*}$percents] <= 2.0}]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -65,3 +65,68 @@ test run-outside-signoff {a command bench started without signoff's environment 
     array set ::env $saved
     list $status $message
 } -match glob -result {1 {SIGNOFF_DIR is not set*}}
+
+test log-of-run {the log of a run is read from its folder, and a failed exit voids it} -body {
+    set folder [makeDirectory run_log]
+    file copy -force [file join $here cases ac_clean.log] [file join $folder ac.log]
+    set text [spice::log $folder ac]
+    list [spice::value $text f0_hz] [catch {spice::log $folder ac "child process exited abnormally"} message] $message
+} -match glob -result {1.4068615950e+03 1 {ngspice, ac: child process exited abnormally (see */ac.log)}}
+
+test log-of-run-missing {a run that left no log voids it} -body {
+    spice::log [makeDirectory run_no_log] ac
+} -returnCodes error -match glob -result {ngspice, ac: no analysis ran*}
+
+# A stand-in for ngspice that sleeps as long as its deck's first line says
+# and notes when it starts and ends
+proc fake_ngspice {folder} {
+    set bin [file join $folder bin]
+    file mkdir $bin
+    set path [file join $bin ngspice]
+    spice::write_file $path [join {
+        {#!/bin/sh}
+        {read seconds < "$2"}
+        {echo "start $2" >> ../events}
+        {sleep "$seconds"}
+        {echo "end $2" >> ../events}
+        {echo "Doing analysis at TEMP = 27"}
+        {echo "slept = $seconds"}
+        {case "$2" in fail*) exit 3 ;; esac}
+    } \n]\n
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+proc with_fake_ngspice {folder body} {
+    set saved $::env(PATH)
+    set ::env(PATH) [fake_ngspice $folder]:$saved
+    set status [catch {uplevel 1 $body} result]
+    set ::env(PATH) $saved
+    return -code $status $result
+}
+
+test run-all-parallel {runs go two at a time, the next starting as soon as one ends, and each log comes back} -body {
+    set folder [makeDirectory run_all]
+    file mkdir [file join $folder runs]
+    with_fake_ngspice $folder {
+        set logs [spice::run_all [file join $folder runs] {a 1.0 b 0.2 c 0.2} 2]
+    }
+    set running 0
+    set most 0
+    foreach line [split [string trim [spice::read_file [file join $folder events]]] \n] {
+        incr running [expr {[lindex $line 0] eq "start" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    set events [spice::read_file [file join $folder events]]
+    list [dict keys $logs] [spice::value [dict get $logs c] slept] $most \
+        [expr {[string first "start c.sp" $events] < [string first "end a.sp" $events]}]
+} -result {{a b c} 0.2 2 1}
+
+test run-failed-exit {a run that exits non-zero fails under its own name} -body {
+    set folder [makeDirectory run_fail]
+    file mkdir [file join $folder runs]
+    with_fake_ngspice $folder {
+        catch {spice::run [file join $folder runs] fail {0.1}} message
+    }
+    set message
+} -match glob -result {ngspice, fail: child process exited abnormally (see */fail.log)}

@@ -155,3 +155,75 @@ test thd-main-garbled-list {a level list line without its file fails} -body {
     file copy -force [file join $here cases thd_levels_garbled.txt] [file join $folder thd_levels.txt]
     thd::main $folder
 } -returnCodes error -match glob -result {*cannot read '20 1400'}
+
+test bracket-known {three levels from 100 mVrms find the square law's 70.71 mVrms within 0.2 %} -body {
+    set ::asked {}
+    lassign [thd::bracket square_law 100.0 2.0 8] levels percents
+    lassign [thd::largest_level $levels $percents 2.0] level kind
+    list $::asked [expr {abs($level / 70.7107 - 1) < 0.002}] $kind
+} -result {{100.000 43.478 70.014} 1 crossing}
+
+test bracket-either-side {a first level far under or far over the bound finds the same crossing} -body {
+    lmap first {10.0 300.0} {
+        lassign [thd::bracket square_law $first 2.0 8] levels percents
+        expr {abs([lindex [thd::largest_level $levels $percents 2.0] 0] / 70.7107 - 1) < 0.002}
+    }
+} -result {1 1}
+
+# A limiter that steepens near the bound: 2 % at 156.52 mVrms
+proc steep_law {level} {
+    set x [expr {$level / 170.0}]
+    return [expr {2.0 * $x ** 2 + 0.5 * $x ** 6}]
+}
+
+test bracket-steep {a law that steepens near the bound is found within 0.2 % in five levels or fewer} -body {
+    lassign [thd::bracket steep_law 100.0 2.0 8] levels percents
+    set level [lindex [thd::largest_level $levels $percents 2.0] 0]
+    list [expr {abs($level / 156.5208 - 1) < 0.002}] [expr {[llength $levels] <= 5}]
+} -result {1 1}
+
+test next-level-any-order {levels given high to low or low to high lead to the same next level} -body {
+    list [thd::next_level {43.478 100.0} {0.7561 4.0} 2.0 10.0 320.0] \
+        [thd::next_level {100.0 43.478} {4.0 0.7561} 2.0 10.0 320.0]
+} -result {70.015 70.015}
+
+test next-level-one-side {a single level aims 15 % past the bound, in proportion to the level, up or down} -body {
+    list [thd::next_level {100.0} {1.0} 2.0 10.0 320.0] [thd::next_level {100.0} {4.0} 2.0 10.0 320.0]
+} -result {230.000 43.478}
+
+test next-level-step {a single level far from the bound moves at most four times, and stays in the range} -body {
+    list [thd::next_level {50.0} {0.01} 2.0 10.0 320.0] [thd::next_level {100.0} {0.01} 2.0 10.0 320.0] \
+        [thd::next_level {100.0} {80.0} 2.0 10.0 320.0] [thd::next_level {30.0} {80.0} 2.0 10.0 320.0]
+} -result {200.000 320.000 25.000 10.000}
+
+test next-level-done {straddling levels close enough for a straight line end the search} -body {
+    thd::next_level {65.938 70.711} {1.7391 2.0001} 2.0 10.0 320.0
+} -result {}
+
+test bracket-above-range {a THD within the bound up to 320 mVrms ends there, as a lower bound} -body {
+    thd::bracket {apply {level {expr {1e-4 * $level}}}} 100.0 2.0 8
+} -result {{100.000 320.000} {0.01 0.032}}
+
+test bracket-below-range {a THD over the bound at 10 mVrms ends there, below the range} -body {
+    lassign [thd::bracket {apply {level {expr {10.0 + $level}}}} 100.0 2.0 8] levels percents
+    list [lindex $levels end] [thd::largest_level $levels $percents 2.0]
+} -result {10.000 {0 below_range}}
+
+test bracket-count {the search stops after count levels} -body {
+    set ::asked {}
+    thd::bracket square_law 10.0 2.0 2
+    set ::asked
+} -result {10.000 40.000}
+
+test bracket-garbled {a THD that is no number fails the bracketing search} -body {
+    lmap ::reply {abc nan -1.0 {}} {catch {thd::bracket reply 100.0 2.0 3} message; set message}
+} -match glob -result {{THD at 100.000 mVrms reads*} {THD at 100.000 mVrms reads*} {THD at 100.000 mVrms reads*} {THD at 100.000 mVrms reads*}}
+
+test bracket-arguments {a first level outside the range, no levels or no bound is refused} -body {
+    list [catch {thd::bracket square_law 5.0 2.0 8}] [catch {thd::bracket square_law 400.0 2.0 8}] \
+        [catch {thd::bracket square_law 100.0 2.0 0}] [catch {thd::bracket square_law 100.0 0 8}]
+} -result {1 1 1 1}
+
+test next-level-unpaired {levels without THD values fail} -body {
+    thd::next_level {10 20} {0.5} 2.0 10.0 320.0
+} -returnCodes error -match glob -result {*pair*}
