@@ -325,7 +325,12 @@ First code one period late
    v(xdut.cmp) saved). Over 10 mismatch samples at tt, t_code_ms is 2.81 to
    2.90 ms in six samples and 3.58 to 3.66 ms in four. The bench does not
    choose the comparator's state, so its t_code_ms is the worst case only
-   by chance. Holding cmp low during hold would remove the dependence.
+   by chance. meter_power now holds cmp_m low while hold is high (its cmp
+   gate is a three-input NAND with the inverse of hold), so the first rising
+   edge after hold is always the kick's. On the extracted channel ``make
+   testmode-mismatch MISMATCH_CORNERS=tt JOBS=6`` gives t_code_ms from 2.67
+   to 2.98 ms over the ten samples, a spread of 0.31 ms, with no second
+   group (section Ten mismatch samples on the extracted channel).
 
 f0 4.8 % below 1.4 kHz
    With a reference diode of 8 units, Iτ was 28 units of 0.5 nA and f0 at tt
@@ -420,6 +425,36 @@ Ten mismatch samples of test mode
    2.59 to 3.32 ms, codes 131 to 140. Every sample is within its limits
    there too. The spread of the earlier circuits came with their lag, which
    the trim now cancels at the nominal point.
+
+Ten mismatch samples on the extracted channel
+   ``make testmode-mismatch MISMATCH_CORNERS=tt JOBS=6`` on the extracted
+   channel (tree of commit f1ba65c, 26 minutes on 8 cores beside other runs)
+   gives t_code_ms from 2.67 to 2.98 ms, codes 131 to 148, f0_err_pct from
+   −1.44 to +3.41 % (mean +0.55 %, sigma 1.61 %) and code_err_counts from
+   −2.43 to +0.02 (mean −1.17, sigma 0.98). Samples 1, 2 and 10 are outside
+   ±2 counts (−2.38, −2.24 and −2.43), and sample 1 is outside ±3 %
+   (+3.41 %), so this run misses the rows in three of ten samples. It is on
+   the pending list.
+
+   The mean of code_err_counts has moved about one count down from the
+   extracted core's −1.46 to +1.01. Two effects are seen. Holding cmp low
+   during hold makes every die count its first windows right after the
+   kick, at the smallest amplitude, where half the dice used to start a
+   period later. Emulating an ideal ±3 mV comparator on each sample's vout
+   (a short script outside the project, with the meter's windows taken from
+   vout's own crossings) reads 0.33 counts
+   below the bench's two-period time on average, because the bench averages
+   every window up to the word while the oscillation's period grows by
+   about 0.3 % a period as its amplitude grows. The codes themselves read
+   another 0.8 counts below that emulation on average, which points at the
+   comparator's delay falling as the amplitude grows. Taking every
+   capacitor on the comparator's inner nets and on icmp out of sample 10's
+   extracted netlist moved its code_err_counts only from −2.43 to −2.29, so
+   the wiring is not the cause there. A run with the comparator's tail
+   doubled was confounded, because adding devices to the netlist changes
+   every later device's mismatch draw, and it is not counted as an attempt.
+   What is left to try is a faster comparator (more tail current on its own
+   bank leg) or counting from one period later.
 
 Real-number model
 -----------------
