@@ -456,6 +456,26 @@ Ten mismatch samples on the extracted channel
    What is left to try is a faster comparator (more tail current on its own
    bank leg) or counting from one period later.
 
+Operating point of one sample at the slow crossing
+   At ss, 0 C, 1.32 V, mismatch sample 19 of the ac bench fails gmin and
+   source stepping, and ngspice's transient fallback returns an operating
+   point with vout at 0.20 V and v1 at 3 mV. The ac run about that point has
+   no lower band edge, so the sample gives no Q, and the crossing's
+   q_mismatch is not measured there (29 samples give 3.70 to 4.35). A 20 ms
+   transient of the same deck from that point has vout at 0.471 V after
+   2 ms and 0.668 V after 19.9 ms against vcm at 0.660 V, so the circuit
+   leaves that state by itself. The sign-off corners converge in all 93 runs.
+
+CI time with the drawn channel
+   The clean-clone CI run of commit 514ee3c took 1560 s on 8 cores, against
+   2111 s for commit 373db1d, with SIGNOFF PASS for all three
+   configurations. The testmode bench (``set xtrtol=7`` in the deck) and the
+   bracketing thd search took most of the saving. The main configuration's
+   rows start their benches in the order of the locked rows, so the 93 ac
+   runs of q_mismatch fill every core for about 270 s before the testmode
+   bench starts, and testmode then sets the end at about 18 minutes after
+   the start of that configuration. The aim of 25 minutes is missed by one.
+
 Real-number model
 -----------------
 

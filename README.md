@@ -45,56 +45,53 @@ source, the crossings, power, the test-mode read-out, typical curves and the
 layout.
 
 Every figure below is from the CI run of `make test` on a clean clone of
-commit a80bdbe (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
-spec/table.md), which took 1245 s on 8 cores and ended SIGNOFF OPEN. Every
-bench simulates the extracted filter core (capacitance only) with the cells
-around it (swap, in_mux, hold_sw, lag_trim, step_ref, hyst_comp and
-meter_power) as schematics, which is why signoff labels each row "on the
-schematic". Each row is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and
-ff_hot (1.32 V, 70 C) unless the limit names one corner.
+commit 514ee3c (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
+spec/table.md and values.csv), which took 1560 s on 8 cores and ended SIGNOFF
+PASS for all three configurations. Every bench simulates the extracted
+channel (capacitance only): the filter core with the switches, the step
+reference, the comparator and the meter's power switch, all drawn. Each row
+is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
+70 C) unless the limit names one corner.
 
 | Row | Limit | Figure over the corners | Bench |
 |---|---|---|---|
-| f0 | 1050 to 1750 Hz | 1222.4 (ss_cold) to 1480.7 Hz (ff_hot), 1332.7 Hz at tt | ac |
-| Q, 30 mismatch samples | 3.2 to 4.8 | 3.568 to 4.346 | ac |
-| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 43.1 to 50.9 µVrms | noise |
-| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 155.8 to 188.3 mVrms | thd |
-| Power at A = 6, tt | ≤ 200 nW | 143.2 nW | power |
-| Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 8.51 % | channel |
-| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.28 to 0.51 % | codes |
-| Q from the step response, A = 1 | 3.2 to 4.8 | 3.915 to 3.960 | ring |
-| Settling of vout after a supply ramp | ≤ 10 ms | 5.34 to 6.37 ms | powerup |
-| First test code after test entry | ≤ 6 ms | 2.68 to 4.03 ms | testmode |
-| Code against vout's two-period time | ±2 counts | −0.53 to +1.21 counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | −1.44 to +0.06 % | testmode |
-| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 202 to 607 mV | ota_dc |
-| Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.78 to 1.21 % | codes |
-| Stretch: noise at A = 6 | ≤ 50 µVrms | 50.9 µVrms at ff_hot, missed | noise |
-| Model f0 against the transistors (model) | ±3 % | +1.55 to +1.79 % | model |
-| Stretch: model dynamic range (model) | ≥ 54 dB | 73.1 to 74.1 dB | model |
+| f0 | 1050 to 1750 Hz | 1272.1 (ss_cold) to 1537.7 Hz (ff_hot), 1386.1 Hz at tt | ac |
+| Q, 30 mismatch samples | 3.2 to 4.8 | 3.689 to 4.354 | ac |
+| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 42.9 to 50.5 µVrms | noise |
+| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 156.8 to 188.0 mVrms | thd |
+| Power at A = 6, tt | ≤ 200 nW | 149.9 nW | power |
+| Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 0.83 % | channel |
+| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.24 to 0.47 % | codes |
+| Q from the step response, A = 1 | 3.2 to 4.8 | 3.939 to 3.991 | ring |
+| Settling of vout after a supply ramp | ≤ 10 ms | 5.15 to 6.11 ms | powerup |
+| First test code after test entry | ≤ 6 ms | 2.63 to 3.12 ms | testmode |
+| Code against vout's two-period time | ±2 counts | −0.87 to −0.28 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | +0.05 to +0.20 % | testmode |
+| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 199 to 605 mV | ota_dc |
+| Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.93 to 1.20 % | codes |
+| Stretch: noise at A = 6 | ≤ 50 µVrms | 50.5 µVrms at ff_hot, missed | noise |
+| Model f0 against the transistors (model) | ±3 % | +2.35 to +2.46 % | model |
+| Stretch: model dynamic range (model) | ≥ 54 dB | 73.2 to 74.1 dB | model |
 | Meter bench failures (RTL with the model) | 0 | 0 | logic |
 | Unknown meter outputs after reset (RTL) | 0 | 0 | logic |
 | Routing violations of the meter (routed) | 0 | 0 | flow |
 | Worst meter slack, slow and fast Liberty, 5 % derate (routed) | ≥ 0 ns | +0.366 and +0.094 ns | flow |
 
-The model, logic and flow rows come from `signoff sim` of their benches on
-this tree (model at each corner on the extracted core). The clean-clone CI
-run of commit 0d1c8a8 gave every figure of this table again, to the digits
-shown, and ended SIGNOFF PASS for both configurations in 2468 s on 8 cores
-(41 minutes, of which the planted faults take about 13). Every row of the
-specification is now built. The one figure still short of its bound is the
-stretch noise row, which signoff prints and which gates nothing. The last
-line of `signoff run` is the verdict.
+The model, logic and flow rows come from the same run. The model's block
+runs take the extracted core with the cells around it as schematics, which is
+why signoff labels the model rows "on the schematic". The one figure short of
+its bound is the stretch noise row, which gates nothing. The last line of
+`signoff run` is the verdict.
 
-The channel bench plays its tone at the nominal 1.4 kHz, about 5 % above the
-f0 of 1333 Hz at tt, which accounts for most of its 8.5 % (the codes bench
-measures the gain at the peak). The testmode bench compares the code with the
-f0 that benches/ac.sp gives on the same netlist, corner and mismatch seed.
-lag_trim takes about 0.87 pF off vout in test mode, which cancels the lag
-that makes the test oscillation run below the bandpass f0. The core alone
-gives core_f0 of 1268 to 1536 Hz in `signoff run signoff/filter_core.toml`
-(run on commit 2ce769d, which CI did not run), which ends SIGNOFF PASS. The specification's crossings (`make crossings`) and the
-mismatch runs are in doc/design_notes.rst.
+f0 is centred by a reference diode of 7.625 units, so the channel bench's
+1.4 kHz tone now sits on the peak and its figure fell from 8.5 % to 0.83 %.
+meter_power holds the comparator's output low while hold is high, so the
+first code no longer depends on the comparator's state at test entry:
+`make testmode-mismatch` at tt gives t_code_ms of 2.67 to 2.98 ms over ten
+samples. In that run three samples miss the code's limits (code_vs_period
+down to −2.43 counts, code_vs_f0 up to +3.41 %), which stays on the pending
+list. The crossings of every bench, testmode and thd included, and the
+mismatch runs are in doc/design_notes.rst and the datasheet.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
