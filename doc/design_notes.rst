@@ -469,8 +469,9 @@ Operating point of one sample at the slow crossing
 CI time with the drawn channel
    The clean-clone CI run of commit 514ee3c took 1560 s on 8 cores, against
    2111 s for commit 373db1d, with SIGNOFF PASS for all three
-   configurations. The testmode bench (``set xtrtol=7`` in the deck) and the
-   bracketing thd search took most of the saving. The main configuration's
+   configurations. The testmode bench (``set xtrtol=7`` in the deck, about
+   740 s against 1105 s at tt) and the bracketing thd search (219 s against
+   647 s at tt) were cut; the whole runs were not compared bench by bench. The main configuration's
    rows start their benches in the order of the locked rows, so the 93 ac
    runs of q_mismatch fill every core for about 270 s before the testmode
    bench starts, and testmode then sets the end at about 18 minutes after
@@ -876,13 +877,13 @@ A long comparator tail moved the test code by a count
    In the first channel layout the comparator sat in the column to the right
    of the core, and its tail, the bank's icmp leg, ran from the bank's port
    at the core's left edge under the whole core and up a spine, 157 fF of
-   wiring with couplings to istep, Gm4's tail t4 and vout. At tt the first
+   wiring. At tt the first
    code read 143 against a two-period time of 144.64 counts (−1.64 counts,
    +0.77 % on f0), where the schematic cells had given +0.27 counts. The
    same run with every capacitor on icmp taken out of the extracted netlist
    gave 144 and −0.61 counts, so the comparator now sits under the core
    beside the icmp port, with its inputs on spines at the core's left edge
    and cmp taken to meter_power along the band under the core. icmp keeps
-   80 fF, most of it inside the bank, and the testmode bench at tt gives
+   80 fF, and the testmode bench at tt gives
    code 144, −0.87 counts and +0.20 % (``signoff sim signoff/shrellow.toml
    testmode --corner tt``).

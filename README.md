@@ -90,8 +90,8 @@ first code no longer depends on the comparator's state at test entry:
 `make testmode-mismatch` at tt gives t_code_ms of 2.67 to 2.98 ms over ten
 samples. In that run three samples miss the code's limits (code_vs_period
 down to −2.43 counts, code_vs_f0 up to +3.41 %), which stays on the pending
-list. The crossings of every bench, testmode and thd included, and the
-mismatch runs are in doc/design_notes.rst and the datasheet.
+list. The crossings of every bench, testmode and thd included, are in the
+datasheet, and the mismatch runs in doc/design_notes.rst and the datasheet.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
