@@ -7,8 +7,8 @@ LEAVES := cap_pair wlr_slice wlr_load bias_bank
 CHANNEL_CELLS := swap in_mux hold_sw lag_trim step_ref hyst_comp meter_power
 LAYOUTS := $(LEAVES) filter_core $(CHANNEL_CELLS) channel
 
-MISMATCH_CORNERS := tt ff_hot
-MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code
+MISMATCH_CORNERS := tt ff_hot ss_cold
+MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code,kick_mv,window_mv,lag_us
 JOBS := 3
 
 .PHONY: all netlists rtl model layout typical test crossings testmode-mismatch model-sweep layout-png plots logic flow clean

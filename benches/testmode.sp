@@ -38,7 +38,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 * One transient only, because the co-simulated meter starts once per ngspice
 * run. The bandpass f0 comes from benches/ac.sp, run beside it on the same
 * netlist, corner and seed by scripts/testmode.tcl.
-save v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)
+save v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid) v(xdut.cmp_m)
 
 * ngspice drops trtol to 1 once the deck holds the XSPICE meter, which makes
 * every clock edge in test mode about 1.5 times as slow. xtrtol keeps the 7
@@ -59,6 +59,6 @@ delete all
 
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.txt v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid)
+wrdata testmode.txt v(vout) v(vcm) v(xdut.hold) v(clk) v(sdo) v(sdo_valid) v(xdut.cmp_m)
 echo "$&t_test" > testmode_times.txt
 .endc

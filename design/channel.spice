@@ -7,7 +7,7 @@ xfilter vin vstep vcm iref a0 a1 a2 test hold vout v1 icmp istep irst vdd vss bi
 
 * test mode
 xstep vcm vstep test istep vdd vss step_ref
-xcmp vout vcm cmp test icmp vdd vss hyst_comp
+xcmp vout vcm cmp test hold icmp vdd vss hyst_comp
 xpower test clk cmp irst sdo_m valid_m hold_m vddm clk_m cmp_m rst_n sdo sdo_valid hold vdd vss meter_power
 
 .ends channel

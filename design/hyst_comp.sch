@@ -7,21 +7,24 @@ E {}
 C {ipin.sym} -600 0 0 0 {name=p_inp lab=inp}
 C {ipin.sym} -600 200 0 0 {name=p_inn lab=inn}
 C {opin.sym} 2100 0 0 0 {name=p_out lab=out}
-C {ipin.sym} -600 360 0 0 {name=p_en lab=en}
-C {iopin.sym} -600 60 0 1 {name=p_ibias lab=ibias}
+C {ipin.sym} -600 1900 0 0 {name=p_en lab=en}
+C {ipin.sym} -600 2000 0 0 {name=p_hold lab=hold}
+C {lab_pin.sym} -600 360 0 0 {name=l500 sig_type=std_logic lab=on}
+C {iopin.sym} -600 1300 0 1 {name=p_ibias lab=ibias}
+C {lab_pin.sym} -600 60 0 0 {name=l200 sig_type=std_logic lab=tail}
 C {iopin.sym} -600 -300 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 480 0 1 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=M1a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 1 {name=M2a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 1 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=M5a l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6a l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3a l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 1 {name=M4a l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=M5a l=8u w=1.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6a l=8u w=1.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M7 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 1 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 290 0 0 {name=MEp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 430 0 0 {name=MEn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -70 0 0 {name=MI1p l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -38,11 +41,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 1 {name=MOr l=0.13u w=0.3u ng=1 m=1 mo
 T {latch load} -200 -560 0 0 0.3 0.3 {}
 T {pMOS loads keep the latch devices saturated. nMOS loads sit at VGS near 0.1 V here and lose the hysteresis.} -200 -520 0 0 0.2 0.2 {}
 T {diode load, long so VSG stays near 0.3 V} -100 -250 0 0 0.16 0.16 {}
-T {latch, wider than the diode by the hysteresis ratio} 140 -420 0 0 0.16 0.16 {}
+T {latch, 1.16 times the diode for about +-1.1 mV of hysteresis; equal widths keep the ratio at every corner} 140 -420 0 0 0.16 0.16 {}
 T {latch, same as M5} 360 -400 0 0 0.16 0.16 {}
 T {diode load} 560 -250 0 0 0.16 0.16 {}
-T {input pair on the bank leg} -200 -640 0 0 0.3 0.3 {}
-T {The bank leg sinks the 16 nA tail directly from ibias, so the cell needs no bias branch of its own.} -200 -600 0 0 0.2 0.2 {}
+T {input pair on a 64 nA tail} -200 -640 0 0 0.3 0.3 {}
+T {The tail is four times the bank leg, from the mirror below. At 16 nA the latch took 40 to 80 us to flip at the slope of a 10 mV oscillation.} -200 -600 0 0 0.2 0.2 {}
 T {input pair, W/L 2 for weak inversion} -100 40 0 0 0.16 0.16 {}
 T {input pair} 560 40 0 0 0.16 0.16 {}
 T {parks the tail at vdd when off so that the pair is cut off; without it the tail floats and the channel DC point fails at ss_cold} 200 240 0 0 0.16 0.16 {}
@@ -53,7 +56,7 @@ T {copies the right load current} 860 -420 0 0 0.16 0.16 {}
 T {copies the left load current} 1080 -380 0 0 0.16 0.16 {}
 T {output mirror} 820 140 0 0 0.16 0.16 {}
 T {output mirror} 1080 160 0 0 0.16 0.16 {}
-T {parks the stage low when off, short to leak little} 560 160 0 0 0.16 0.16 {}
+T {parks the stage high when off, so that cmp wakes up low and the kick gives its first rising edge} 560 160 0 0 0.16 0.16 {}
 T {output buffer and gating} 1240 -640 0 0 0.3 0.3 {}
 T {Logic nMOS are minimum length and logic pMOS 0.5 um long, which gives the lowest leakage in this kit.} 1240 -600 0 0 0.2 0.2 {}
 T {squares the slow stage edge} 1240 -140 0 0 0.16 0.16 {}
@@ -64,20 +67,20 @@ T {output nor, series pMOS twice as wide} 1740 -260 0 0 0.16 0.16 {}
 T {output nor} 1740 -20 0 0 0.16 0.16 {}
 T {output nor} 1620 140 0 0 0.16 0.16 {}
 T {output nor, holds out low when off} 1800 140 0 0 0.16 0.16 {}
-T {enable inverter} -300 250 0 0 0.16 0.16 {}
-T {enable inverter} -300 420 0 0 0.16 0.16 {}
+T {off inverter} -300 250 0 0 0.16 0.16 {}
+T {off inverter} -300 420 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 700 0 0 {name=M1b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 700 0 0 {name=M2b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=M5b l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 700 0 0 {name=M6b l=8u w=0.625u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=M5b l=8u w=1.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 700 0 0 {name=M6b l=8u w=1.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second halves, drawn ABBA with the first} 0 600 0 0 0.3 0.3 {}
 C {lab_pin.sym} 40 700 0 0 {name=l101 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 670 0 1 {name=l102 sig_type=std_logic lab=left}
-C {lab_pin.sym} 80 730 0 1 {name=l103 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 80 730 0 1 {name=l103 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 700 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 700 0 0 {name=l105 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 670 0 1 {name=l106 sig_type=std_logic lab=right}
-C {lab_pin.sym} 380 730 0 1 {name=l107 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 730 0 1 {name=l107 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 700 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 700 0 0 {name=l109 sig_type=std_logic lab=left}
 C {lab_pin.sym} 680 730 0 1 {name=l110 sig_type=std_logic lab=right}
@@ -93,10 +96,10 @@ C {lab_pin.sym} 140 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 160 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 110 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 110 0 0 {name=l5 sig_type=std_logic lab=en}
-C {lab_pin.sym} -200 -200 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 800 -200 0 1 {name=l7 sig_type=std_logic lab=en}
-C {lab_pin.sym} 660 100 0 0 {name=l8 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 240 110 0 0 {name=l5 sig_type=std_logic lab=on}
+C {lab_pin.sym} -200 -200 0 0 {name=l6 sig_type=std_logic lab=on}
+C {lab_pin.sym} 800 -200 0 1 {name=l7 sig_type=std_logic lab=on}
+C {lab_pin.sym} 660 100 0 0 {name=l8 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1660 -180 0 0 {name=l9 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1820 60 0 0 {name=l10 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1780 -60 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -270,15 +273,12 @@ N 680 100 660 100 {}
 N 710 -200 710 -300 {}
 N 710 -300 740 -300 {}
 N 720 0 720 70 {}
-N 720 100 750 100 {}
-N 720 130 720 480 {}
 N 720 480 750 480 {}
 N 740 -120 860 -120 {}
 N 740 -170 740 -120 {}
 N 740 -200 710 -200 {}
 N 740 -230 740 -300 {}
 N 740 -300 920 -300 {}
-N 750 100 750 480 {}
 N 750 480 890 480 {}
 N 780 -200 800 -200 {}
 N 80 -120 100 -120 {}
@@ -303,3 +303,125 @@ N 920 480 1120 480 {}
 N 950 -200 950 -300 {}
 N 950 -300 1120 -300 {}
 N 960 100 1060 100 {}
+T {input pair, third and fourth quarters, drawn ABBA with the first two} 0 900 0 0 0.3 0.3 {}
+T {Four devices a side halve the pair's offset against two, and its gates add about 30 fF to vout in test mode only.} 0 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1000 0 0 {name=M1c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 1000 0 0 {name=l301 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 970 0 1 {name=l302 sig_type=std_logic lab=left}
+C {lab_pin.sym} 80 1030 0 1 {name=l303 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 80 1000 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1000 0 0 {name=M2c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1000 0 0 {name=l305 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 380 970 0 1 {name=l306 sig_type=std_logic lab=right}
+C {lab_pin.sym} 380 1030 0 1 {name=l307 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 380 1000 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1000 0 0 {name=M2d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1000 0 0 {name=l309 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 680 970 0 1 {name=l310 sig_type=std_logic lab=right}
+C {lab_pin.sym} 680 1030 0 1 {name=l311 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 680 1000 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M1d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 1000 0 0 {name=l313 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 980 970 0 1 {name=l314 sig_type=std_logic lab=left}
+C {lab_pin.sym} 980 1030 0 1 {name=l315 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 980 1000 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {tail mirror} 0 1150 0 0 0.3 0.3 {}
+T {The bank leg sinks its 16 nA from the diode MB, and four copies feed the tail's nMOS mirror.} 0 1190 0 0 0.2 0.2 {}
+T {diode on the bank leg, as long as the loads} -40 1230 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1300 0 0 {name=MB l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 1300 0 0 {name=l317 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 80 1270 0 1 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1330 0 1 {name=l319 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 80 1300 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {four copies of MB, 64 nA} 260 1230 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1300 0 0 {name=MBa l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1300 0 0 {name=l321 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 1270 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1330 0 1 {name=l323 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 380 1300 0 1 {name=l324 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1300 0 0 {name=MBb l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1300 0 0 {name=l325 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 680 1270 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1330 0 1 {name=l327 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 680 1300 0 1 {name=l328 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MBc l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1300 0 0 {name=l329 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 980 1270 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1330 0 1 {name=l331 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 980 1300 0 1 {name=l332 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=MBd l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 1300 0 0 {name=l333 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1280 1270 0 1 {name=l334 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1330 0 1 {name=l335 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1280 1300 0 1 {name=l336 sig_type=std_logic lab=vdd}
+T {tail diode, wide for a small VDS at the tail} -40 1530 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1600 0 0 {name=MN l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 1600 0 0 {name=l337 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 80 1570 0 1 {name=l338 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 80 1630 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1600 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {tail, same as MN} 260 1530 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1600 0 0 {name=l341 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 380 1570 0 1 {name=l342 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 380 1630 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1600 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {parks ibias at vdd when off, so the copies are off} 560 1530 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1600 0 0 {name=MOb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1600 0 0 {name=l345 sig_type=std_logic lab=on}
+C {lab_pin.sym} 680 1570 0 1 {name=l346 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1630 0 1 {name=l347 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 680 1600 0 1 {name=l348 sig_type=std_logic lab=vdd}
+T {parks nbias low when off} 860 1530 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=MOn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 1600 0 0 {name=l349 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 980 1570 0 1 {name=l350 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 980 1630 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1600 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {diode loads, second halves} 1260 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 700 0 0 {name=M3b l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 700 0 0 {name=l401 sig_type=std_logic lab=left}
+C {lab_pin.sym} 1280 670 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 730 0 1 {name=l403 sig_type=std_logic lab=left}
+C {lab_pin.sym} 1280 700 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 700 0 0 {name=M4b l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 700 0 0 {name=l405 sig_type=std_logic lab=right}
+C {lab_pin.sym} 1580 670 0 1 {name=l406 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 730 0 1 {name=l407 sig_type=std_logic lab=right}
+C {lab_pin.sym} 1580 700 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {enable} 0 1800 0 0 0.3 0.3 {}
+T {The comparator runs only once hold has fallen. With vout tied to vcm its inputs are equal, it resolved slowly on its offset, and the late flip stopped transient runs.} 0 1840 0 0 0.2 0.2 {}
+T {en inverter} -40 1930 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2000 0 0 {name=MXp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 2000 0 0 {name=l601 sig_type=std_logic lab=en}
+C {lab_pin.sym} 80 1970 0 1 {name=l602 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 2030 0 1 {name=l603 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 80 2000 0 1 {name=l604 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 2200 0 0 {name=MXn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 2200 0 0 {name=l605 sig_type=std_logic lab=en}
+C {lab_pin.sym} 80 2170 0 1 {name=l606 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 80 2230 0 1 {name=l607 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 2200 0 1 {name=l608 sig_type=std_logic lab=vss}
+T {on = en and not hold, nor; series pMOS twice as wide} 260 1930 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2000 0 0 {name=MHp1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2000 0 0 {name=l609 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 380 1970 0 1 {name=l610 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2030 0 1 {name=l611 sig_type=std_logic lab=on_series}
+C {lab_pin.sym} 380 2000 0 1 {name=l612 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 2000 0 0 {name=MHp2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2000 0 0 {name=l613 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 680 1970 0 1 {name=l614 sig_type=std_logic lab=on_series}
+C {lab_pin.sym} 680 2030 0 1 {name=l615 sig_type=std_logic lab=on}
+C {lab_pin.sym} 680 2000 0 1 {name=l616 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2200 0 0 {name=MHn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2200 0 0 {name=l617 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 380 2170 0 1 {name=l618 sig_type=std_logic lab=on}
+C {lab_pin.sym} 380 2230 0 1 {name=l619 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2200 0 1 {name=l620 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2200 0 0 {name=MHn2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2200 0 0 {name=l621 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 680 2170 0 1 {name=l622 sig_type=std_logic lab=on}
+C {lab_pin.sym} 680 2230 0 1 {name=l623 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2200 0 1 {name=l624 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 130 0 1 {name=l700 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 100 0 1 {name=l701 sig_type=std_logic lab=vdd}

@@ -11,10 +11,12 @@ foreach cell [concat filter_core $cells $under] {
 start channel
 
 # Ports of each cell on the channel's nets, in the cell's own names
+# (the comparator's in the order of its band tracks, so that vss and vdd lie
+# between its inputs and cmp)
 set nets {
     meter_power {test test clk clk cmp cmp irst irst sdo_m sdo_m valid_m valid_m hold_m hold_m vddm vddm
                  clk_m clk_m cmp_m cmp_m rst_n rst_n sdo sdo sdo_valid sdo_valid hold hold vdd vdd vss vss}
-    hyst_comp   {inp vout inn vcm out cmp en test ibias icmp vdd vdd vss vss}
+    hyst_comp   {inp vout inn vcm vss vss vdd vdd ibias icmp en test hold hold out cmp}
     step_ref    {vcm vcm vstep vstep en test ibias istep vdd vdd vss vss}
     in_mux      {vin vin vstep vstep out g1in test test vdd vdd vss vss}
     swap        {inp vcm inn vout outp g4p outn g4n test test vdd vdd vss vss}
@@ -44,9 +46,9 @@ proc middle {rect} {
 # The comparator sits under the core, beside the bank's icmp port, because
 # its tail is that net: a long icmp run picked up enough coupling to move the
 # test code by a count. Below it a band of Metal4 tracks carries the bank's
-# test lines and cmp across to the right.
+# test lines, cmp and hold across to the right.
 set band_pitch 0.8
-set band_nets [concat $word_nets cmp]
+set band_nets [concat $word_nets cmp hold]
 set under_y [expr {2.0 + [llength $band_nets] * $band_pitch + 2.0}]
 lassign [lane hyst_comp bbox] - - - under_h
 set under_band [expr {[dict size [dict get $nets hyst_comp]] * $band_pitch + 1.0}]
@@ -200,7 +202,7 @@ foreach net $word_nets {
     set left_spine($net) [expr {-1.0 - $index * $band_pitch}]
     incr index
 }
-foreach net {icmp cmp vss vdd vcm vout} {
+foreach net {icmp cmp hold vss vdd vcm vout} {
     set left_spine($net) [expr {-1.0 - $index * $band_pitch}]
     set left_reach($net) {}
     incr index

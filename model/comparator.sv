@@ -9,10 +9,9 @@ module comparator (
 
     initial out = 1'b0;
 
-    // The comparator takes the sign of v as it powers up and keeps it until v
-    // passes the opposite threshold.
+    // The comparator wakes up low, its stage parked high while it was off.
     always @(posedge enable)
-        out = v > 0.0;
+        out = 1'b0;
 
     always @(v or enable)
         if (!enable) out = 1'b0;

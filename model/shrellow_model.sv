@@ -32,7 +32,7 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
     real c_trim = 0.869e-12;     // lag trim, on vout in bandpass mode only
     real c2 = 10.624e-12;        // v1
     real v_step = 20e-3;         // vstep about vcm
-    real v_hyst = 3e-3;          // comparator thresholds, plus and minus
+    real v_hyst = 1.1e-3;        // comparator thresholds, plus and minus
     real t_reset = 20e-6;        // meter reset after test rises
 
     initial begin : load_parameters
@@ -140,7 +140,8 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
     // test mode: comparator, meter power and the meter
     logic clk_m, cmp_m, rst_n, sdo_m, valid_m, hold_m, hold;
 
-    comparator squarer (.v(vout), .enable(test), .threshold(v_hyst), .out(cmp));
+    // hyst_comp runs in test mode once hold has fallen
+    comparator squarer (.v(vout), .enable(test && !hold), .threshold(v_hyst), .out(cmp));
 
     meter_power power (
         .test(test), .clk(clk), .cmp(cmp), .sdo_m(sdo_m), .valid_m(valid_m), .hold_m(hold_m),

@@ -78,6 +78,69 @@ proc testcode::two_period_time {times difference from to {band 1e-3}} {
     return [expr {[tcl::mathop::+ {*}$windows] / double([llength $windows])}]
 }
 
+# Peak of the first lobe after hold falls, up to vout's first crossing of vcm
+proc testcode::kick {times difference from to {band 1e-3}} {
+    lassign [testcode::swing_crossings $times $difference $band $from $to] rising falling
+    set ends [lsort -real [concat [lrange $rising 0 0] [lrange $falling 0 0]]]
+    if {[llength $ends] == 0} {
+        error "vout never crosses vcm after hold falls"
+    }
+    set end [lindex $ends 0]
+    set peak 0.0
+    foreach time $times value $difference {
+        if {$time < $from} continue
+        if {$time > $end} break
+        set peak [expr {max($peak, abs($value))}]
+    }
+    return $peak
+}
+
+# The comparator edges that the meter counts: it ignores the first rising
+# edge after hold, counts from the second rising edge to the fourth, and from
+# the first falling edge after the second rising edge to the third after it.
+# Returns {rising falling}, three edges each.
+proc testcode::counted_edges {times cmp threshold from} {
+    set rising [waveform::crossings $times $cmp $threshold rise $from]
+    if {[llength $rising] < 4} {
+        error "cmp rises [llength $rising] times after hold falls, 4 are needed"
+    }
+    set rising [lrange $rising 1 3]
+    set falling [lrange [waveform::crossings $times $cmp $threshold fall [lindex $rising 0]] 0 2]
+    if {[llength $falling] < 3} {
+        error "cmp falls [llength $falling] times after its counted rising edge, 3 are needed"
+    }
+    return [list $rising $falling]
+}
+
+# Mean delay of edges after the nearest crossing of vout in the same direction
+proc testcode::mean_lag {edges crossings} {
+    if {[llength $crossings] == 0} {
+        error "vout has no crossing to measure the comparator's lag from"
+    }
+    set lags {}
+    foreach edge $edges {
+        set nearest [lindex $crossings 0]
+        foreach crossing $crossings {
+            if {abs($edge - $crossing) < abs($edge - $nearest)} {
+                set nearest $crossing
+            }
+        }
+        lappend lags [expr {$edge - $nearest}]
+    }
+    return [expr {[tcl::mathop::+ {*}$lags] / double([llength $lags])}]
+}
+
+# Largest excursion of vout from vcm over the period that opens the first window
+proc testcode::window_peak {times difference start period} {
+    set peak 0.0
+    foreach time $times value $difference {
+        if {$time < $start} continue
+        if {$time > $start + $period} break
+        set peak [expr {max($peak, abs($value))}]
+    }
+    return $peak
+}
+
 # Mean clock period from its rising edges
 proc testcode::clock_period {times clock threshold} {
     set edges [waveform::crossings $times $clock $threshold rise]
@@ -102,7 +165,7 @@ proc testcode::main {folder f0_bandpass} {
         error "$setup: cannot read '$t_test'"
     }
 
-    set table [waveform::read_table [file join $folder testmode.txt] 7]
+    set table [waveform::read_table [file join $folder testmode.txt] 8]
     set times [dict get $table 0]
     set clock [waveform::column $table v(clk)]
     set high [tcl::mathfunc::max {*}$clock]
@@ -124,6 +187,15 @@ proc testcode::main {folder f0_bandpass} {
     set expected [expr {$window / $period}]
     set f0_code [expr {2.0 / ($code * $period)}]
 
+    # margin of the read-out: the kick, the amplitude where counting starts,
+    # and how far the counted edges trail vout's crossings
+    set hold_fall [lindex $holds 0]
+    lassign [testcode::counted_edges $times [waveform::column $table v(xdut.cmp_m)] $threshold $hold_fall] rising falling
+    lassign [testcode::swing_crossings $times $difference 1e-3 $hold_fall [lindex $times end]] vout_rising vout_falling
+    set lag [expr {([testcode::mean_lag $rising $vout_rising] + [testcode::mean_lag $falling $vout_falling]) / 2.0}]
+    set kick [testcode::kick $times $difference $hold_fall [lindex $times end]]
+    set start_peak [testcode::window_peak $times $difference [lindex $rising 0] [expr {$window / 2.0}]]
+
     puts "code = $code"
     puts [format "f0_bandpass_hz = %.2f" $f0_bandpass]
     puts [format "two_period_counts = %.3f" $expected]
@@ -131,6 +203,9 @@ proc testcode::main {folder f0_bandpass} {
     puts [format "t_code_ms = %.4f" [expr {($t_end - $t_test) * 1e3}]]
     puts [format "code_err_counts = %.3f" [expr {$code - $expected}]]
     puts [format "f0_err_pct = %.3f" [expr {100.0 * ($f0_code / $f0_bandpass - 1)}]]
+    puts [format "kick_mv = %.2f" [expr {$kick * 1e3}]]
+    puts [format "window_mv = %.2f" [expr {$start_peak * 1e3}]]
+    puts [format "lag_us = %.2f" [expr {$lag * 1e6}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
