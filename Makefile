@@ -119,15 +119,17 @@ crossings: all
 	grep -H "" build/crossings/*.log; \
 	exit $$status
 
-# testmode over 10 mismatch samples (seeds 1 to 10) and the nominal run, each corner
+# testmode over 10 mismatch samples (seeds 1 to 10) and the nominal run, the
+# corners side by side with JOBS runs each
 testmode-mismatch: all
 	@mkdir -p build/testmode_mismatch
-	status=0; \
+	status=0; pids=; \
 	for corner in $(MISMATCH_CORNERS); do \
 		signoff sim signoff/shrellow.toml testmode --corner $$corner --samples 10 -j $(JOBS) \
-			--out build/testmode_mismatch/$$corner >build/testmode_mismatch/$$corner.log 2>&1 || status=1; \
-		cat build/testmode_mismatch/$$corner.log; \
+			--out build/testmode_mismatch/$$corner >build/testmode_mismatch/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(MISMATCH_CORNERS); do cat build/testmode_mismatch/$$corner.log; done; \
 	tclsh scripts/sample_table.tcl $(MISMATCH_FIGURES) \
 		$(MISMATCH_CORNERS:%=build/testmode_mismatch/%/spec/testmode) >build/testmode_mismatch.md || status=1; \
 	cat build/testmode_mismatch.md; \

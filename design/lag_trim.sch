@@ -12,12 +12,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -70 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 70 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 2 1 {name=MPS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 90 0 0 {name=Ct w=24u l=24u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 90 0 0 {name=Ct w=28u l=28u m=1 model=cap_cmim spiceprefix=X}
 T {test inverter} -60 -230 0 0 0.2 0.2 {}
 T {minimum size} -60 -210 0 0 0.2 0.2 {}
 T {switch, on while test is low} 280 -230 0 0 0.2 0.2 {}
 T {minimum length, carries only the trim charge} 280 -210 0 0 0.2 0.2 {}
-T {trim capacitor, about 0.87 pF, sized on the extracted core} 560 -230 0 0 0.2 0.2 {}
+T {trim capacitor, about 1.18 pF, sized on the extracted channel with its fast comparator} 560 -230 0 0 0.2 0.2 {}
 T {leaves vout in test mode to cancel the lag of the reversed Gm4} 560 -210 0 0 0.15 0.15 {}
 N -100 0 -100 130 {}
 N -100 0 -40 0 {}

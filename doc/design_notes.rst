@@ -887,3 +887,86 @@ A long comparator tail moved the test code by a count
    80 fF, and the testmode bench at tt gives
    code 144, −0.87 counts and +0.20 % (``signoff sim signoff/shrellow.toml
    testmode --corner tt``).
+
+Read-out per die
+----------------
+
+The test code has to hold on every die, because it replaces the analyser.
+The testmode bench prints three figures of margin beside the code: the peak
+of vout's first lobe after hold (kick_mv), the largest excursion of vout over
+the period that opens the first counted window (window_mv), and the mean lag
+of the counted edges of cmp_m behind vout's crossings of vcm in the same
+direction (lag_us). ``make testmode-mismatch`` tabulates them per sample.
+
+Comparator lag and hysteresis
+   Each counted edge comes when vout has crossed vcm by the comparator's
+   hysteresis plus what its latch needs to flip. The oscillation grows about
+   1.28 times a period, so the edges that close a window come sooner after
+   their crossing than those that open it, and every window reads short. In
+   a throwaway deck (not in the repository) that drives hyst_comp alone with
+   a sine growing 1.28 times a period from 8 mV, the first comparator
+   (±3.0 mV static hysteresis, 16 nA tail) lagged 65 µs at the first counted
+   edges and 30 µs six edges later, and its two-period windows read 1.07 %
+   short at the first window (about 11 mV). That is the −2.4 counts of the
+   small-kick dice of the fourth review.
+
+   hyst_comp now has a 64 nA tail from a mirror of four copies on the bank's
+   16 nA leg, and latch halves 1.16 times as wide as its diode halves, both
+   1 and 1.16 µm wide and 8 µm long. In the same deck this gives ±1.11 mV at
+   tt, ±1.22 mV at ss_cold and ±0.85 mV at ff_hot, lags of 29 falling to
+   15 µs and windows 0.44 % short at the first window. Over ten mismatch
+   seeds at tt the hysteresis lies between ±1.0 and ±1.55 mV. A first try
+   with 0.58 µm latch halves against a 1 µm diode (the same drawn ratio)
+   gave ±2.8 mV at tt, ±1.8 mV at ss_cold and ±4.1 mV at ff_hot, because the
+   narrow devices carry more current per width, so the halves are now all
+   about as wide.
+
+   The input pair has four 2/2 µm devices a side. Its offset, about 1 mV
+   over the ten seeds, moves the rising and the falling edges the opposite
+   way, and the meter's mean of a rising and a falling window cancels it to
+   first order. What is left is the offset times the growth of the
+   amplitude over half a period, about a tenth of the offset as hysteresis,
+   so the pair was not made large enough for the 0.3 mV of the plan, which
+   would have put about 0.3 pF of gate on vout in test mode only.
+
+The test oscillation's frequency against its amplitude
+   The oscillation's own period depends on its amplitude, because Gm2 and
+   Gm3 compress as it grows. From vout's upward crossings on the extracted
+   channel of commit 4b11dd3 at tt, the nominal die runs 0.39 % above its ac
+   f0 over a period at 25 mV, 0.03 % at 33 mV and 0.59 % below at 44 mV,
+   and mismatch sample 1 runs 0.65 to 0.77 % above its own ac f0 at 13 to
+   17 mV. So sample 1 ran fast because its kick was small: its counted
+   periods sat at half the amplitude for which lag_trim was sized. v1's DC
+   offset in that sample moves the kick, not the frequency at a given
+   amplitude. The remedy is a kick of well-defined size, which is not built
+   (section Kick size).
+
+cmp beside vcm
+   In the first layout of the new comparator the comparator's pins went up
+   to their band tracks in the order of its ports, so cmp's Metal4 track ran
+   next to vcm's over the comparator, 9.2 fF. Through the bench's 10 kΩ on
+   vcm, each edge of cmp moved vcm by up to 4.4 mV for about 0.1 µs. With the
+   slow comparator such a spike came when vout was 4 to 6 mV past vcm; with
+   the fast one it came 1 to 2 mV past, vout − vcm crossed back, and in
+   mismatch sample 5 at tt the bench's two-period time read 105.9 counts
+   against a code of 141. The tracks now run in the order vout, vcm, vss,
+   vdd, icmp, test, hold, cmp, which leaves 0.10 fF between cmp and vcm
+   (extraction of the channel by signoff).
+
+Comparator resolving with its inputs tied (R4.8)
+   The old channel at ss_cold, mismatch sample 8 (plain ngspice on the
+   testmode deck with the comparator's nodes saved), stops with "Timestep
+   too small" at 2.50868 ms, 8.7 µs after test entry, as in the fourth
+   review. At that moment hold ties vout and v1 to vcm, the comparator has
+   just powered up with both inputs 2 mV apart, its output went high as it
+   woke (the output gate's stage was parked low), and its latch nodes are
+   still falling slowly from vdd (0.75 and 0.70 V at the stop). No saved
+   node steps at that instant and ngspice names no node. The new comparator
+   before the next change stopped the same way at tt in the channel's
+   step_ref bench, 17.8 µs after test entry ("trouble with node vcm"), where
+   hold stays high: its latch was resolving on its offset with tied inputs.
+   The comparator now runs only once hold has fallen (on = en and not hold,
+   a NOR inside hyst_comp, with hold as a new port) and parks its stage
+   high, so that cmp wakes up low and the kick gives the first rising edge.
+   It never powers up or resolves with its inputs tied, and the step_ref
+   bench passes at every corner (signoff run signoff/channel.toml).

@@ -23,7 +23,7 @@ set island_x [expr {$width + 1.3}]
 set island_y [track net2]
 set plate_x [expr {$island_x + 1.12}]
 set plate_y 1.0
-set mim [device cap_cmim w 24 l 24 doports 0]
+set mim [device cap_cmim w 28 l 28 doports 0]
 place $mim Ct $plate_x $plate_y
 lassign [extent Ct] - - plate_right plate_top
 

@@ -78,23 +78,6 @@ proc testcode::two_period_time {times difference from to {band 1e-3}} {
     return [expr {[tcl::mathop::+ {*}$windows] / double([llength $windows])}]
 }
 
-# Peak of the first lobe after hold falls, up to vout's first crossing of vcm
-proc testcode::kick {times difference from to {band 1e-3}} {
-    lassign [testcode::swing_crossings $times $difference $band $from $to] rising falling
-    set ends [lsort -real [concat [lrange $rising 0 0] [lrange $falling 0 0]]]
-    if {[llength $ends] == 0} {
-        error "vout never crosses vcm after hold falls"
-    }
-    set end [lindex $ends 0]
-    set peak 0.0
-    foreach time $times value $difference {
-        if {$time < $from} continue
-        if {$time > $end} break
-        set peak [expr {max($peak, abs($value))}]
-    }
-    return $peak
-}
-
 # The comparator edges that the meter counts: it ignores the first rising
 # edge after hold, counts from the second rising edge to the fourth, and from
 # the first falling edge after the second rising edge to the third after it.
@@ -130,7 +113,8 @@ proc testcode::mean_lag {edges crossings} {
     return [expr {[tcl::mathop::+ {*}$lags] / double([llength $lags])}]
 }
 
-# Largest excursion of vout from vcm over the period that opens the first window
+# Largest excursion of vout from vcm over a span: the first half period after
+# hold (the kick) or the period that opens the first window
 proc testcode::window_peak {times difference start period} {
     set peak 0.0
     foreach time $times value $difference {
@@ -182,18 +166,23 @@ proc testcode::main {folder f0_bandpass} {
     }
     set difference [lmap out [waveform::column $table v(vout)] cm [waveform::column $table v(vcm)] {expr {$out - $cm}}]
     set t_word [lindex [waveform::crossings $times $valid $threshold rise] 0]
-    set window [testcode::two_period_time $times $difference [lindex $holds 0] $t_word]
+
+    # Crossings count from 50 us after hold falls. Hold's own edge and the
+    # comparator's start-up move vout and vcm by about a millivolt for a few
+    # microseconds there, while the kick's first lobe lasts half a period.
+    set hold_fall [lindex $holds 0]
+    set settled [expr {$hold_fall + 50e-6}]
+    set window [testcode::two_period_time $times $difference $settled $t_word]
     set period [testcode::clock_period $times $clock $threshold]
     set expected [expr {$window / $period}]
     set f0_code [expr {2.0 / ($code * $period)}]
 
     # margin of the read-out: the kick, the amplitude where counting starts,
     # and how far the counted edges trail vout's crossings
-    set hold_fall [lindex $holds 0]
     lassign [testcode::counted_edges $times [waveform::column $table v(xdut.cmp_m)] $threshold $hold_fall] rising falling
-    lassign [testcode::swing_crossings $times $difference 1e-3 $hold_fall [lindex $times end]] vout_rising vout_falling
+    lassign [testcode::swing_crossings $times $difference 1e-3 $settled [lindex $times end]] vout_rising vout_falling
     set lag [expr {([testcode::mean_lag $rising $vout_rising] + [testcode::mean_lag $falling $vout_falling]) / 2.0}]
-    set kick [testcode::kick $times $difference $hold_fall [lindex $times end]]
+    set kick [testcode::window_peak $times $difference $hold_fall [expr {$window / 4.0}]]
     set start_peak [testcode::window_peak $times $difference [lindex $rising 0] [expr {$window / 2.0}]]
 
     puts "code = $code"

@@ -127,6 +127,13 @@ test code-margin {a small kick that grows, and unequal lags on the two edges, re
     list {*}[lrange $lines 7 8] [near [lindex $lines 9] 30.0]
 } -result {{kick_mv = 8.00} {window_mv = 24.00} 1}
 
+test code-release-dip {a millivolt dip across vcm as hold falls is neither an edge nor the kick} -body {
+    set folder [makeDirectory code_release_dip]
+    write_run $folder [test_run 143 1400.0 wiggle 1.5e-3 amplitude 0.01]
+    set lines [split [testcode::main_output $folder] \n]
+    list [lindex $lines 2] [lindex $lines 7]
+} -result {{two_period_counts = 142.857} {kick_mv = 10.00}}
+
 test code-lag-order {the lags of the two edges swapped give the same mean} -body {
     set folder [makeDirectory code_lag_order]
     write_run $folder [test_run 143 1400.0 delay_rise 50e-6 delay_fall 10e-6]
