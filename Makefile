@@ -80,12 +80,20 @@ flow:
 typical: all
 	signoff sim signoff/shrellow.toml channel --corner tt
 
+# The configurations run side by side, because the main one spends its last
+# ten minutes on three testmode runs; each log is printed whole once all end.
 test: all
 	tclsh tests/run.tcl
-	status=0; \
+	@mkdir -p build/test
+	status=0; pids=; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || status=1; \
+		signoff run $$config >build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		cat build/test/$$(basename $$config .toml).log; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -9,7 +9,7 @@ C {ipin.sym} -600 200 0 0 {name=p_inn lab=inn}
 C {opin.sym} 2100 0 0 0 {name=p_out lab=out}
 C {ipin.sym} -600 1900 0 0 {name=p_en lab=en}
 C {ipin.sym} -600 2000 0 0 {name=p_hold lab=hold}
-C {lab_pin.sym} -600 360 0 0 {name=l500 sig_type=std_logic lab=on}
+C {lab_pin.sym} -600 360 0 0 {name=l500 sig_type=std_logic lab=en}
 C {iopin.sym} -600 1300 0 1 {name=p_ibias lab=ibias}
 C {lab_pin.sym} -600 60 0 0 {name=l200 sig_type=std_logic lab=tail}
 C {iopin.sym} -600 -300 0 1 {name=p_vdd lab=vdd}
@@ -49,14 +49,14 @@ T {The tail is four times the bank leg, from the mirror below. At 16 nA the latc
 T {input pair, W/L 2 for weak inversion} -100 40 0 0 0.16 0.16 {}
 T {input pair} 560 40 0 0 0.16 0.16 {}
 T {parks the tail at vdd when off so that the pair is cut off; without it the tail floats and the channel DC point fails at ss_cold} 200 240 0 0 0.16 0.16 {}
-T {parks left at vdd when off; the unbiased latch has no unique DC point} -500 -250 0 0 0.16 0.16 {}
+T {holds left at vdd when off and while hold is high, so the latch waits in its low state; the unbiased latch has no unique DC point} -500 -250 0 0 0.16 0.16 {}
 T {parks right at vdd when off, same as MOl to keep the pair balanced} 560 -460 0 0 0.16 0.16 {}
 T {current output stage} 860 -640 0 0 0.3 0.3 {}
 T {copies the right load current} 860 -420 0 0 0.16 0.16 {}
 T {copies the left load current} 1080 -380 0 0 0.16 0.16 {}
 T {output mirror} 820 140 0 0 0.16 0.16 {}
 T {output mirror} 1080 160 0 0 0.16 0.16 {}
-T {parks the stage high when off, so that cmp wakes up low and the kick gives its first rising edge} 560 160 0 0 0.16 0.16 {}
+T {parks the stage high when off, so that cmp wakes up low} 560 160 0 0 0.16 0.16 {}
 T {output buffer and gating} 1240 -640 0 0 0.3 0.3 {}
 T {Logic nMOS are minimum length and logic pMOS 0.5 um long, which gives the lowest leakage in this kit.} 1240 -600 0 0 0.2 0.2 {}
 T {squares the slow stage edge} 1240 -140 0 0 0.16 0.16 {}
@@ -96,10 +96,10 @@ C {lab_pin.sym} 140 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 160 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 110 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 110 0 0 {name=l5 sig_type=std_logic lab=on}
-C {lab_pin.sym} -200 -200 0 0 {name=l6 sig_type=std_logic lab=on}
-C {lab_pin.sym} 800 -200 0 1 {name=l7 sig_type=std_logic lab=on}
-C {lab_pin.sym} 660 100 0 0 {name=l8 sig_type=std_logic lab=on}
+C {lab_pin.sym} 240 110 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} -200 -200 0 0 {name=l6 sig_type=std_logic lab=run}
+C {lab_pin.sym} 800 -200 0 1 {name=l7 sig_type=std_logic lab=en}
+C {lab_pin.sym} 660 100 0 0 {name=l8 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1660 -180 0 0 {name=l9 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1820 60 0 0 {name=l10 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1780 -60 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 380 1630 0 1 {name=l343 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1600 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {parks ibias at vdd when off, so the copies are off} 560 1530 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 1600 0 0 {name=MOb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1600 0 0 {name=l345 sig_type=std_logic lab=on}
+C {lab_pin.sym} 640 1600 0 0 {name=l345 sig_type=std_logic lab=en}
 C {lab_pin.sym} 680 1570 0 1 {name=l346 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 1630 0 1 {name=l347 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 680 1600 0 1 {name=l348 sig_type=std_logic lab=vdd}
@@ -389,8 +389,8 @@ C {lab_pin.sym} 1540 700 0 0 {name=l405 sig_type=std_logic lab=right}
 C {lab_pin.sym} 1580 670 0 1 {name=l406 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 730 0 1 {name=l407 sig_type=std_logic lab=right}
 C {lab_pin.sym} 1580 700 0 1 {name=l408 sig_type=std_logic lab=vdd}
-T {enable} 0 1800 0 0 0.3 0.3 {}
-T {The comparator runs only once hold has fallen. With vout tied to vcm its inputs are equal, it resolved slowly on its offset, and the late flip stopped transient runs.} 0 1840 0 0 0.2 0.2 {}
+T {latch hold} 0 1800 0 0 0.3 0.3 {}
+T {While hold ties vout to vcm, MOl holds the latch in its low state. Left to itself with equal inputs it resolved slowly on its offset, and both that and a latch woken at hold release stopped transient runs.} 0 1840 0 0 0.2 0.2 {}
 T {en inverter} -40 1930 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2000 0 0 {name=MXp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 2000 0 0 {name=l601 sig_type=std_logic lab=en}
@@ -402,25 +402,25 @@ C {lab_pin.sym} 40 2200 0 0 {name=l605 sig_type=std_logic lab=en}
 C {lab_pin.sym} 80 2170 0 1 {name=l606 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 80 2230 0 1 {name=l607 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 2200 0 1 {name=l608 sig_type=std_logic lab=vss}
-T {on = en and not hold, nor; series pMOS twice as wide} 260 1930 0 0 0.16 0.16 {}
+T {run = en and not hold, nor; series pMOS twice as wide} 260 1930 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2000 0 0 {name=MHp1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2000 0 0 {name=l609 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 380 1970 0 1 {name=l610 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 2030 0 1 {name=l611 sig_type=std_logic lab=on_series}
+C {lab_pin.sym} 380 2030 0 1 {name=l611 sig_type=std_logic lab=run_series}
 C {lab_pin.sym} 380 2000 0 1 {name=l612 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 2000 0 0 {name=MHp2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 2000 0 0 {name=l613 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 680 1970 0 1 {name=l614 sig_type=std_logic lab=on_series}
-C {lab_pin.sym} 680 2030 0 1 {name=l615 sig_type=std_logic lab=on}
+C {lab_pin.sym} 680 1970 0 1 {name=l614 sig_type=std_logic lab=run_series}
+C {lab_pin.sym} 680 2030 0 1 {name=l615 sig_type=std_logic lab=run}
 C {lab_pin.sym} 680 2000 0 1 {name=l616 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2200 0 0 {name=MHn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2200 0 0 {name=l617 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 380 2170 0 1 {name=l618 sig_type=std_logic lab=on}
+C {lab_pin.sym} 380 2170 0 1 {name=l618 sig_type=std_logic lab=run}
 C {lab_pin.sym} 380 2230 0 1 {name=l619 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2200 0 1 {name=l620 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 2200 0 0 {name=MHn2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2200 0 0 {name=l621 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 680 2170 0 1 {name=l622 sig_type=std_logic lab=on}
+C {lab_pin.sym} 680 2170 0 1 {name=l622 sig_type=std_logic lab=run}
 C {lab_pin.sym} 680 2230 0 1 {name=l623 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 2200 0 1 {name=l624 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 130 0 1 {name=l700 sig_type=std_logic lab=vdd}

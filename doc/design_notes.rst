@@ -962,11 +962,53 @@ Comparator resolving with its inputs tied (R4.8)
    woke (the output gate's stage was parked low), and its latch nodes are
    still falling slowly from vdd (0.75 and 0.70 V at the stop). No saved
    node steps at that instant and ngspice names no node. The new comparator
-   before the next change stopped the same way at tt in the channel's
-   step_ref bench, 17.8 µs after test entry ("trouble with node vcm"), where
-   hold stays high: its latch was resolving on its offset with tied inputs.
-   The comparator now runs only once hold has fallen (on = en and not hold,
-   a NOR inside hyst_comp, with hold as a new port) and parks its stage
-   high, so that cmp wakes up low and the kick gives the first rising edge.
-   It never powers up or resolves with its inputs tied, and the step_ref
-   bench passes at every corner (signoff run signoff/channel.toml).
+   stopped the same way at tt in the channel's step_ref bench, 17.8 µs after
+   test entry ("trouble with node vcm"), where hold stays high: its latch was
+   resolving on its offset with tied inputs.
+
+   A first fix kept the comparator off until hold fell. Over ``make
+   testmode-mismatch`` it still stopped in four runs of thirty, and the same
+   decks rerun with the inner nodes saved show three kinds of stop: tt
+   sample 5, 15 µs after hold fell, with the latch waking up while vout was
+   0.6 mV from vcm and its stage drifting through the first inverter's
+   threshold; ss_cold sample 5, 3.909 ms, in an ordinary falling edge, with
+   the latch crossing over in about 13 µs and its stage at 0.39 V; and
+   ss_cold sample 6, 29.6 µs after test entry, with the comparator off and
+   meter_power's reset timer ramping (its capacitor at 0.68 V, the Schmitt
+   trigger's lower node at 0.50 V and falling) just before the Schmitt
+   trigger flips. ff_hot sample 7 stopped at 4.709 ms.
+
+   The comparator now runs from test entry, and MOl, the switch that parks
+   its latch's left node at vdd while it is off, also holds that node at
+   vdd while hold is high (its gate is en and not hold, a NOR inside
+   hyst_comp with hold as a new port). The latch waits in its low state with
+   its bias settled, and leaves it only when vout passes the upper
+   threshold, so it never resolves with its inputs tied or wakes up at hold
+   release. The stage is parked high while the comparator is off, so cmp
+   wakes up low at test entry. The step_ref bench passes at every corner
+   (signoff run signoff/channel.toml). What this leaves of the stops is in
+   section Ten mismatch samples at three corners.
+
+Kick size
+   The kick is the distance from the point where hold leaves vout and v1
+   (vcm) to the test-mode loop's own equilibrium, whose v1 sits at
+   (Gm1/Gm3)·(20 mV + Gm1's offset) + Gm3's offset from vcm. Over the ten
+   seeds at tt on the new comparator it runs from 10 to 37 mV, and the first
+   counted window from 17 to 48 mV, where the oscillation runs +0.9 % and
+   −2.2 % against its ac f0 (section The test oscillation's frequency
+   against its amplitude). A hold that lets the loop settle at its own
+   equilibrium before the step would remove the offsets from the kick. We
+   looked at two ways by hand and built neither. A damping conductance G
+   from vout to vcm while hold is high leaves G·(Gm2's offset) in vout's
+   node at the equilibrium, which moves v1 by (G/Gτ) times Gm2's offset
+   (4.35 mV σ) along the kick itself, and settling within a few hundred
+   microseconds needs G near 2·Gτ, so it spreads the kick more than the
+   offsets do now. The same conductance from v1 to vcm leaves its error on
+   vout, at right angles to the kick in the plane of vout and v1, so it adds
+   to the amplitude in quadrature (22 mV with a 12 mV error gives 25 mV). It
+   needs a millivolt-accurate hold of a few hundred microseconds after a
+   strong tie that clears the tone, so a longer hold in the meter, a second
+   phase in hold_sw with a resistor of about 5 MΩ, the model and the logic
+   benches. The die-to-die scatter of the frequency at one amplitude, about
+   ±1 % at 35 mV over the samples at tt (section Ten mismatch samples at
+   three corners), would stay.

@@ -25,33 +25,33 @@ set tail_row {
     MOn nmos 0.3 0.13 nbias en_b vss
     M9 nmos 1 4 net2 net2 vss
     M10 nmos 1 4 stage net2 vss
-    MEn nmos 0.3 0.13 en_b on vss
+    MEn nmos 0.3 0.13 en_b en vss
     MI1n nmos 0.3 0.13 net4 stage vss
     MI2n nmos 0.3 0.13 net6 net4 vss
     MO1n nmos 0.3 0.13 out en_b vss
     MO2n nmos 0.3 0.13 out net6 vss
     MXn nmos 0.3 0.13 en_n en vss
-    MHn1 nmos 0.3 0.13 on en_n vss
-    MHn2 nmos 0.3 0.13 on hold vss
+    MHn1 nmos 0.3 0.13 run en_n vss
+    MHn2 nmos 0.3 0.13 run hold vss
 }
 set logic_row {
     M3a pmos 1 8 left left vdd
     M4a pmos 1 8 right right vdd
     M4b pmos 1 8 right right vdd
     M3b pmos 1 8 left left vdd
-    MEp pmos 0.5 0.5 en_b on vdd
+    MEp pmos 0.5 0.5 en_b en vdd
     MI1p pmos 0.5 0.5 net4 stage vdd
     MI2p pmos 0.5 0.5 net6 net4 vdd
     MO1p pmos 1 0.5 net7 en_b vdd
     MO2p pmos 1 0.5 out net6 net7
-    MOt pmos 0.3 0.13 tail on vdd
-    MOl pmos 0.3 0.13 left on vdd
-    MOr pmos 0.3 0.13 right on vdd
-    MOb pmos 0.3 0.13 ibias on vdd
-    M11 pmos 0.3 0.13 stage on vdd
+    MOt pmos 0.3 0.13 tail en vdd
+    MOl pmos 0.3 0.13 left run vdd
+    MOr pmos 0.3 0.13 right en vdd
+    MOb pmos 0.3 0.13 ibias en vdd
+    M11 pmos 0.3 0.13 stage en vdd
     MXp pmos 0.5 0.5 en_n en vdd
-    MHp1 pmos 1 0.5 on_series en_n vdd
-    MHp2 pmos 1 0.5 on hold on_series
+    MHp1 pmos 1 0.5 run_series en_n vdd
+    MHp2 pmos 1 0.5 run hold run_series
 }
 set latch_row {
     M5a pmos 1.16 8 right left vdd

@@ -9,7 +9,7 @@ module comparator (
 
     initial out = 1'b0;
 
-    // The comparator wakes up low, its stage parked high while it was off.
+    // The comparator starts low when it is let go.
     always @(posedge enable)
         out = 1'b0;
 

@@ -140,7 +140,7 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
     // test mode: comparator, meter power and the meter
     logic clk_m, cmp_m, rst_n, sdo_m, valid_m, hold_m, hold;
 
-    // hyst_comp runs in test mode once hold has fallen
+    // hyst_comp's latch is held low while hold is high
     comparator squarer (.v(vout), .enable(test && !hold), .threshold(v_hyst), .out(cmp));
 
     meter_power power (

@@ -19,7 +19,7 @@ cycles over two oscillation periods.
                                +--> Gm2 ---------^
                    swap --> Gm4 (loss, reversed in test mode)
                    hold_sw ties vout and v1 to vcm while hold is high
-                   lag_trim hangs 0.87 pF on vout except in test mode
+                   lag_trim hangs 1.18 pF on vout except in test mode
 ```
 
 The loop is the two-integrator bandpass: Gm1 drives C1, Gm2 integrates vout
@@ -122,7 +122,7 @@ open item is on the pending list.
 ```
 make typical             # netlists, RTL, and one typical run of the whole channel
 make test                # unit tests, then signoff run, whole, and the pending list
-make testmode-mismatch   # testmode over 10 mismatch samples at tt and ff_hot
+make testmode-mismatch   # testmode over 10 mismatch samples at tt, ff_hot and ss_cold
 make model-sweep         # the model bench with the noise at every code and a finer THD sweep, outside CI
 make crossings           # the specification's crossings, outside CI
 make layout-png          # doc/channel_layout.png and doc/filter_core_layout.png from the GDS
@@ -133,10 +133,13 @@ make flow                # the meter through the kit's ORFS flow into build/flow
 
 `make` alone netlists the leaf cells into build/xschem, compiles the meter
 RTL for ngspice's d_cosim and draws the layouts into build/layout. `make test`
-runs every configuration in signoff/. CI (.ci/run) runs `make test` from a clean tree.
+runs every configuration in signoff/, side by side, and prints each log whole
+when all have ended. CI (.ci/run) runs `make test` from a clean tree.
 `make testmode-mismatch` is not part of CI. It runs 11 testmode runs a corner
-(the nominal one and seeds 1 to 10), three at a time, and writes their figures
-to build/testmode_mismatch.md. `MISMATCH_CORNERS=tt` limits it to one corner.
+(the nominal one and seeds 1 to 10), the corners side by side and three runs
+at a time in each (`JOBS`), and writes their figures, the kick, the window
+amplitude and the comparator's lag among them, to build/testmode_mismatch.md.
+`MISMATCH_CORNERS=tt` limits it to one corner.
 
 ## Layout
 
@@ -160,11 +163,11 @@ cross-coupled load are common-centroid. The switches, step_ref and
 meter_power sit in a column to the right of the core, hold_sw and lag_trim
 beside the core's vout and v1 ports, and each net runs on its own Metal5
 spine right of the column, analog nets nearest. hyst_comp sits under the
-core beside the bank's icmp port, because icmp is its tail. The ports that
+core beside the bank's icmp port, which feeds its tail mirror. The ports that
 face the meter (test, clk, clk_m, cmp_m, hold_m, rst_n, vddm, sdo_m, valid_m,
 sdo, sdo_valid) and the supplies are on the lower edge, vin, vout and vcm on
 the upper edge, and the word and iref on the left edge. The channel is
-303.0 × 600.1 µm.
+303.8 × 611.7 µm.
 
 signoff/channel.toml judges the drawn channel: DRC and LVS clean, its
 capacitance-only extraction, its LEF abstract, and the row step_ref_kick
