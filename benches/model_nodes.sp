@@ -26,7 +26,7 @@ xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_c
 xtrim vout test vdd 0 lag_trim
 xhold vout v1 vcm hold vdd 0 hold_sw
 xstep vcm vstep test istep vdd 0 step_ref
-xcmp vout vcm cmp test icmp vdd 0 hyst_comp
+xcmp vout vcm cmp test hold icmp vdd 0 hyst_comp
 
 * next stage, on a node of its own
 vtie_load load 0 dc {vdd/2} ac 1

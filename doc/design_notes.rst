@@ -1012,3 +1012,28 @@ Kick size
    benches. The die-to-die scatter of the frequency at one amplitude, about
    ±1 % at 35 mV over the samples at tt (section Ten mismatch samples at
    three corners), would stay.
+
+Ten mismatch samples at three corners
+   Each run below is ``make testmode-mismatch`` (seeds 1 to 10 and the
+   nominal die) on the extracted channel. A change of layout reorders the
+   extracted devices, so a seed does not draw the same die in two runs.
+
+   With the new comparator and the 0.87 pF trim (tt only, the tree of
+   commit 8b6c6f3), code_vs_f0 ran from
+   −3.32 to +0.96 % (mean −1.10 %, σ 1.09 %) and code_vs_period from −0.37
+   to +1.07 counts. The comparator no longer shortens the windows, so the
+   codes read the oscillation's own frequency, which lies below the ac f0 at
+   the windows' 33 to 48 mV. Sample 6 missed by 0.32 % with a 37 mV kick.
+   The trim is now 28 by 28 µm (about 1.18 pF), which moves every die by
+   about +1.2 %, and lowers the ac f0 by the same amount and raises Q by
+   about 1 %.
+
+   With that trim and the comparator kept off until hold fell (commit
+   8cca464), 26 of the 30 runs gave a code, every one within its limits:
+   code_vs_f0 −0.60 to +1.99 % at tt, −1.00 to +2.52 % at ss_cold and −0.80
+   to +1.93 % at ff_hot, code_vs_period −1.61 to +0.93 counts, the first code
+   at most 3.20 ms after test entry. The kick ran from 3.1 to 35.2 mV and
+   the first window from 9.8 to 45.6 mV. The smallest kicks gave the
+   largest errors (ss_cold sample 2: 3.1 mV kick, 9.8 mV window, −1.61
+   counts, +2.52 %). Four runs stopped with "Timestep too small" (section
+   Comparator resolving with its inputs tied).

@@ -29,7 +29,7 @@ module shrellow_model #(parameter real TAU_SCALE = 1.0) (
     real ib4_test = 1.113e-9,  vl4_test = 0.1540,  go4_test = 8.6e-12;
     real c1 = 10.708e-12;        // vout, the core and every cell on it but the trim
     real c_load = 1.003e-12;     // next stage on vout
-    real c_trim = 0.869e-12;     // lag trim, on vout in bandpass mode only
+    real c_trim = 1.181e-12;     // lag trim, on vout in bandpass mode only
     real c2 = 10.624e-12;        // v1
     real v_step = 20e-3;         // vstep about vcm
     real v_hyst = 1.1e-3;        // comparator thresholds, plus and minus
