@@ -1037,3 +1037,53 @@ Ten mismatch samples at three corners
    largest errors (ss_cold sample 2: 3.1 mV kick, 9.8 mV window, −1.61
    counts, +2.52 %). Four runs stopped with "Timestep too small" (section
    Comparator resolving with its inputs tied).
+
+   With the latch held low while hold is high (tree of commit 385ef03, the
+   record of the read-out per die), 29 of the 30 runs give a code, and every
+   one is within its limits:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - code_vs_f0
+        - code_vs_period
+        - first code
+        - kick
+        - first window
+        - lag
+      * - tt (9 samples)
+        - −1.29 to +2.71 %, σ 1.24 %
+        - −1.55 to +1.58 counts
+        - 2.81 to 2.95 ms
+        - 5.3 to 33.3 mV
+        - 13.2 to 43.0 mV
+        - 15.5 to 30.2 µs
+      * - ss_cold (10)
+        - −1.00 to +2.52 %
+        - −1.52 to +0.96 counts
+        - 3.03 to 3.20 ms
+        - 3.5 to 31.2 mV
+        - 10.1 to 40.0 mV
+        - 17.7 to 40.1 µs
+      * - ff_hot (10)
+        - −0.47 to +1.93 %, σ 0.79 %
+        - −0.70 to +0.96 counts
+        - 2.56 to 2.68 ms
+        - 8.1 to 35.1 mV
+        - 17.4 to 45.4 mV
+        - 13.1 to 21.9 µs
+
+   The nominal dice read +0.85, +0.84 and +0.63 % and −0.37, −0.25 and
+   +0.12 counts at tt, ss_cold and ff_hot. ss_cold samples 5 and 6, which
+   stopped in the run before, now run, and tt sample 8, which ran before,
+   stops at 4.186 ms, 1.48 ms after hold fell, in the middle of the
+   oscillation. The stops move between dice and instants with small changes
+   of the circuit, so they are numerical, but they come at the comparator's
+   edges and at the reset timer's Schmitt trigger, and no change of ours has
+   removed them: the miss stays on the pending list after three attempts
+   (this section, and A long comparator tail moved the test code by a count
+   and Ten mismatch samples on the extracted channel). The aim of ±1 count
+   and ±1.5 % is missed by the dice with the smallest kicks (tt sample 2:
+   5.3 mV kick, −1.55 counts, +2.71 %), which a kick of well-defined size
+   would serve (section Kick size).

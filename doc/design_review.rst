@@ -264,9 +264,47 @@ The last column says whether that run has been made on the current design.
      - a small slice on v1 ORs into hi.
      - Icarus loop case of a 700 Hz tone; lvl_det bench of the v1 threshold
      - not built yet (agc mode)
+   * - R4.1
+     - Test mode, tt, a die whose kick is 11 mV: the comparator's lag falls
+       from 80 to 54 µs across the counted windows, so they read 2 to 4 %
+       short, and the code is −2.38 counts and +3.41 %; three of ten samples
+       miss. The kick runs 9 to 40 mV over the dice and follows v1's DC
+       offset.
+     - serious
+     - hyst_comp at ±1.1 mV of hysteresis on a 64 nA tail, its latch held
+       low while hold is high; the lag trim resized for it; the testmode
+       bench prints the kick, the first window's amplitude and the lag. A
+       kick of the step's own size is not built.
+     - make testmode-mismatch at tt, ss_cold and ff_hot
+     - yes, tree of commit 385ef03: 29 of 30 runs give a code, each within
+       ±2 counts and ±3 % (design notes, Ten mismatch samples at three
+       corners)
+   * - R4.8
+     - ss_cold, samples 8 and 9 of the testmode run stop with "Timestep too
+       small", so two dice give no code.
+     - serious
+     - the comparator no longer powers up or resolves with its inputs tied
+       (its latch is held low while hold is high)
+     - make testmode-mismatch at ss_cold, every sample run
+     - yes, tree of commit 385ef03; one run of thirty still stops (design
+       notes, Comparator resolving with its inputs tied); open
+   * - R5.3
+     - A die with an 11 mV kick needs 4 to 5 ms more growth before its
+       window reaches ten times the comparator's threshold, and the same
+       wait puts a 27 mV die where f0 reads 9 to 15 % low.
+     - serious
+     - counting later dropped; the comparator's threshold brought down to
+       about 1.1 mV plus 15 to 40 µs of lag; a kick of well-defined size
+       studied by hand and not built (design notes, Kick size)
+     - make testmode-mismatch at tt, ss_cold and ff_hot, with each sample's
+       kick, window amplitude and first-code time
+     - yes, tree of commit 385ef03
 
 R2.1 comes from a second reading of the plan against the requirements, and
 R2.2 to R2.9 from the second review after the first circuit ran, also done
 without simulation in the review itself. R3.1 to R3.8 come from a third
 review, of the plan for agc mode and the filter-bank tile, again by reading
-and hand calculation alone.
+and hand calculation alone. R4.1 and R4.8 come from a fourth review, which read the drawn channel's
+netlists and the waveforms of separate runs on its extraction, and R5.3 from
+a fifth, by reading and hand calculation. The other findings of those two
+reviews belong to later work and are not in the table yet.
