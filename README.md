@@ -45,8 +45,8 @@ source, the crossings, power, the test-mode read-out, typical curves and the
 layout.
 
 Every figure below is from the CI run of `make test` on a clean clone of
-commit 514ee3c (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
-spec/table.md and values.csv), which took 1560 s on 8 cores and ended SIGNOFF
+commit 30b7deb (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
+spec/table.md and values.csv), which took 1159 s on 8 cores and ended SIGNOFF
 PASS for all three configurations. Every bench simulates the extracted
 channel (capacitance only): the filter core with the switches, the step
 reference, the comparator and the meter's power switch, all drawn. Each row
@@ -55,23 +55,23 @@ is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
 
 | Row | Limit | Figure over the corners | Bench |
 |---|---|---|---|
-| f0 | 1050 to 1750 Hz | 1272.1 (ss_cold) to 1537.7 Hz (ff_hot), 1386.1 Hz at tt | ac |
-| Q, 30 mismatch samples | 3.2 to 4.8 | 3.689 to 4.354 | ac |
-| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 42.9 to 50.5 µVrms | noise |
-| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 156.8 to 188.0 mVrms | thd |
-| Power at A = 6, tt | ≤ 200 nW | 149.9 nW | power |
-| Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 0.83 % | channel |
-| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.24 to 0.47 % | codes |
-| Q from the step response, A = 1 | 3.2 to 4.8 | 3.939 to 3.991 | ring |
-| Settling of vout after a supply ramp | ≤ 10 ms | 5.15 to 6.11 ms | powerup |
-| First test code after test entry | ≤ 6 ms | 2.63 to 3.12 ms | testmode |
-| Code against vout's two-period time | ±2 counts | −0.87 to −0.28 counts | testmode |
-| f0 from the code against the bandpass f0 | ±3 % | +0.05 to +0.20 % | testmode |
+| f0 | 1050 to 1750 Hz | 1255.3 (ss_cold) to 1517.2 Hz (ff_hot), 1367.7 Hz at tt | ac |
+| Q, 30 mismatch samples | 3.2 to 4.8 | 3.674 to 4.546 | ac |
+| Output noise over midband gain, A = 6 | ≤ 80 µVrms | 42.6 to 50.1 µVrms | noise |
+| Largest input at A = 1 with THD ≤ 2 % | ≥ 25 mVrms | 157.4 to 190.2 mVrms | thd |
+| Power at A = 6, tt | ≤ 200 nW | 151.4 nW | power |
+| Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 2.81 % | channel |
+| Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.25 to 0.49 % | codes |
+| Q from the step response, A = 1 | 3.2 to 4.8 | 3.987 to 4.041 | ring |
+| Settling of vout after a supply ramp | ≤ 10 ms | 5.23 to 6.20 ms | powerup |
+| First test code after test entry | ≤ 6 ms | 2.62 to 3.11 ms | testmode |
+| Code against vout's two-period time | ±2 counts | −0.37 to +0.12 counts | testmode |
+| f0 from the code against the bandpass f0 | ±3 % | +0.63 to +0.85 % | testmode |
 | Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 199 to 605 mV | ota_dc |
-| Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.93 to 1.20 % | codes |
-| Stretch: noise at A = 6 | ≤ 50 µVrms | 50.5 µVrms at ff_hot, missed | noise |
-| Model f0 against the transistors (model) | ±3 % | +2.35 to +2.46 % | model |
-| Stretch: model dynamic range (model) | ≥ 54 dB | 73.2 to 74.1 dB | model |
+| Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.87 to 1.24 % | codes |
+| Stretch: noise at A = 6 | ≤ 50 µVrms | 50.1 µVrms at ff_hot, missed | noise |
+| Model f0 against the transistors (model) | ±3 % | +2.41 to +2.51 % | model |
+| Stretch: model dynamic range (model) | ≥ 54 dB | 73.3 to 74.2 dB | model |
 | Meter bench failures (RTL with the model) | 0 | 0 | logic |
 | Unknown meter outputs after reset (RTL) | 0 | 0 | logic |
 | Routing violations of the meter (routed) | 0 | 0 | flow |
@@ -83,15 +83,15 @@ why signoff labels the model rows "on the schematic". The one figure short of
 its bound is the stretch noise row, which gates nothing. The last line of
 `signoff run` is the verdict.
 
-f0 is centred by a reference diode of 7.625 units, so the channel bench's
-1.4 kHz tone now sits on the peak and its figure fell from 8.5 % to 0.83 %.
-meter_power holds the comparator's output low while hold is high, so the
-first code no longer depends on the comparator's state at test entry:
-`make testmode-mismatch` at tt gives t_code_ms of 2.67 to 2.98 ms over ten
-samples. In that run three samples miss the code's limits (code_vs_period
-down to −2.43 counts, code_vs_f0 up to +3.41 %), which stays on the pending
-list. The crossings of every bench, testmode and thd included, are in the
-datasheet, and the mismatch runs in doc/design_notes.rst and the datasheet.
+The test read-out holds on the dice read so far. hyst_comp switches at
+±1.1 mV on a 64 nA tail and its latch is held low while hold is high, and
+lag_trim is 1.18 pF. `make testmode-mismatch` on the tree of commit 385ef03
+gives a code in 29 of 30 runs over tt, ss_cold and ff_hot, every one within
+±2 counts (−1.55 to +1.58) and ±3 % (−1.29 to +2.71 %), the first code at
+most 3.20 ms after test entry. One run stops with "Timestep too small" and
+gives no code, which stays on the pending list. The crossings of every
+bench are in the datasheet, and the mismatch runs in doc/design_notes.rst
+and the datasheet.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
