@@ -11,7 +11,7 @@ MISMATCH_CORNERS := tt ff_hot ss_cold
 MISMATCH_FIGURES := t_code_ms,code_err_counts,f0_err_pct,f0_bandpass_hz,code,kick_mv,window_mv,lag_us
 JOBS := 3
 
-.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch model-sweep layout-png plots logic flow clean
+.PHONY: all netlists rtl model layout typical test crossings testmode-mismatch model-sweep level-curves level-plot layout-png plots logic flow clean
 
 all: netlists rtl model layout
 
@@ -155,6 +155,28 @@ model-sweep: all
 		grep -E "^(note|vn_in|vin_max|f0_|q_model|dr_db)" build/model_sweep/$$corner/spec/model/$$corner/command.log || status=1; \
 	done; \
 	exit $$status
+
+# The level bench at its fixed levels, 5 to 150 mVrms, for the datasheet
+# curves (make level-plot). The corners run side by side with three ngspice
+# runs each, and each corner's table is copied to
+# build/level_curves/CORNER/level_points.txt.
+LEVEL_CORNERS := tt ss_cold ff_hot
+level-curves: all
+	@mkdir -p build/level_curves
+	status=0; pids=; \
+	for corner in $(LEVEL_CORNERS); do \
+		LEVEL_SWEEP=1 signoff sim signoff/shrellow.toml level --corner $$corner --out build/level_curves/$$corner \
+			>build/level_curves/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LEVEL_CORNERS); do \
+		cat build/level_curves/$$corner.log; \
+		cp build/level_curves/$$corner/spec/level/$$corner/level_points.txt build/level_curves/$$corner/level_points.txt || status=1; \
+	done; \
+	exit $$status
+
+level-plot: scripts/plots.tcl
+	tclsh scripts/plots.tcl level build/level_curves doc
 
 clean:
 	rm -rf build

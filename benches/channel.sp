@@ -41,18 +41,24 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 save v(vout)
 tran 5u 42m 0 5u
 
-* amplitude over the last two periods of each 7 ms segment
+* amplitude and average over the last two periods of each 7 ms segment
 let gain_err_pct = 0
+let average_low = 1
+let average_high = 0
 let code = 1
 while code le 6
   let t_end = 7m * code - 10u
   let t_start = t_end - 2 / frequency
   meas tran swing pp v(vout) from=$&t_start to=$&t_end
   let gain_code = swing / 2 / 5m
+  meas tran average avg v(vout) from=$&t_start to=$&t_end
   let error = 100 * abs(gain_code / code - 1)
-  echo code $&code: gain $&gain_code, error $&error %
+  echo code $&code: gain $&gain_code, error $&error %, average $&average V
+  let average_low = (average lt average_low) * average + (average ge average_low) * average_low
+  let average_high = (average gt average_high) * average + (average le average_high) * average_high
   let gain_err_pct = (error gt gain_err_pct) * error + (error le gain_err_pct) * gain_err_pct
   let code = code + 1
 end
-print gain_err_pct
+let average_shift_mv = 1000 * (average_high - average_low)
+print gain_err_pct average_shift_mv
 .endc

@@ -1,4 +1,6 @@
-Shrellow node capacitances of vout and v1 with every cell on them, for the real-number model
+Shrellow node capacitances of vout and v1 on the extracted channel, for the real-number model
+
+.include ../design/meter_logic_off.spice
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -7,38 +9,36 @@ bref vdd iref i=4n*(temper+273.15)/300.15
 rref vdd iref 100G
 cref vdd iref 1p
 
-* code 1 in bandpass mode, hold low, input at vcm
+* code 1 in bandpass mode, input at vcm
 va2 a2 0 0
 va1 a1 0 0
 va0 a0 0 {vdd}
 vtest test 0 0
-vhold hold 0 0
-vin vin 0 {vdd/2}
-virst irst 0 {vdd - 0.45}
+vclk clk 0 0
+vin vin vcm 0
 
-* vout and v1 held about vcm, driven in turn
+* vout and v1 held about vcm, driven in turn, v1 inside the channel
 vtie_out vout vcm dc 0 ac 1
-vtie_v1 v1 vcm dc 0 ac 0
+vtie_v1 xchan.v1 vcm dc 0 ac 0
 
-xmux vin vstep g1in test vdd 0 in_mux
-xswap vcm vout g4p g4n test vdd 0 swap
-xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_core
-xtrim vout test vdd 0 lag_trim
-xhold vout v1 vcm hold vdd 0 hold_sw
-xstep vcm vstep test istep vdd 0 step_ref
-xcmp vout vcm cmp test hold icmp vdd 0 hyst_comp
+xchan vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm vdd 0 channel
+xmeter clk_m rst_n cmp_m sdo_m valid_m hold_m vddm 0 meter_logic
 
 * next stage, on a node of its own
 vtie_load load 0 dc {vdd/2} ac 1
 xload load 0 cap_cmim w=25.8u l=25.8u
+
+* Direct Newton iterations fail at this operating point, and skipping them
+* cut a run at tt from 90 s to 7 s
+.option noopiter
 
 .control
 let omega = 2 * pi * 1400
 
 * The imaginary part of each held node's current at 1.4 kHz, over omega.
 * Gm4 senses vout through swap, so its excess phase is counted with vout.
-* Test mode is left out because its operating point does not converge at
-* ss_cold, so benches/model_trim.sp gives the change of vout.
+* Test mode is left out because its operating point does not converge,
+* so benches/model_trim.sp gives the change of vout.
 ac lin 1 1400 1400
 let c_vout_bandpass_pf = -1e12 * imag(i(vtie_out)) / omega
 let c_load_pf = -1e12 * imag(i(vtie_load)) / omega

@@ -482,12 +482,22 @@ Real-number model
 
 The model in model/ (its equations are in Real-number model of the channel,
 section Equations) takes its parameters from block runs of the extracted
-filter core at each corner, and the model bench
+channel at each corner, with vout and v1 held by sources (v1 as the inner
+node xchan.v1). Test mode's legs come from the extracted core, because the
+channel's operating point in test mode does not converge, and the trim's
+change between the modes from its schematic. Each OTA's Ib is half the
+distance between its two saturated ends (the flattest step on each side,
+which must be under 5 % of the slope at zero), and VL is Ib over the slope
+at zero, so that Ib/VL is exactly the small-signal transconductance. The
+tanh fit over ±160 mV is still printed beside them. The model bench
 (scripts/model.tcl, ``signoff sim signoff/shrellow.toml model --corner X``)
-compares its f0 with benches/ac.sp on the same header and netlist. Each run
-takes 1.2 to 2 minutes on two cores. The figures below are from those runs
-at tt, ss_cold and ff_hot on the extracted core, with the bench as committed
-beside this section:
+compares the model's f0 with benches/ac.sp on the same header and netlist,
+and the model's f0 shift at 50 mVrms with the transistors' (the level
+bench's three tones and its bandpass fit, with the model's own tones at
+1 mVrms as its small-signal reference). Each run takes about 1 minute 45 s
+on two to three cores. The figures below are from ``signoff sim`` of the
+bench at each corner on the tree committed with this section, with the
+0.8 µm bump diode:
 
 .. list-table::
    :header-rows: 1
@@ -497,46 +507,66 @@ beside this section:
      - f0, transistors
      - f0_err_pct
      - Q, model
+     - f0 shift at 50 mVrms, model
+     - f0 shift, transistors
+     - f0_shift_err_pp
      - vin_max_mvrms
      - vn_in_a6_uv
      - dr_db
    * - tt
-     - 1355.3 Hz
-     - 1332.7 Hz
-     - +1.70 %
-     - 3.60
-     - 222.6
-     - 47.7
-     - 73.4
+     - 1377.1 Hz
+     - 1376.1 Hz
+     - +0.072 %
+     - 3.67
+     - −3.10 %
+     - −2.27 %
+     - −0.83
+     - 220.4
+     - 47.6
+     - 73.3
    * - ss_cold
-     - 1244.2 Hz
-     - 1222.4 Hz
-     - +1.79 %
-     - 3.61
-     - 200.9
-     - 44.4
-     - 73.1
+     - 1251.4 Hz
+     - 1250.4 Hz
+     - +0.085 %
+     - 3.68
+     - −3.63 %
+     - −2.64 %
+     - −0.99
+     - 202.7
+     - 44.3
+     - 73.2
    * - ff_hot
-     - 1503.6 Hz
-     - 1480.7 Hz
-     - +1.55 %
-     - 3.57
-     - 266.5
-     - 52.7
-     - 74.1
+     - 1542.5 Hz
+     - 1541.4 Hz
+     - +0.075 %
+     - 3.63
+     - −2.51 %
+     - −1.71 %
+     - −0.80
+     - 252.0
+     - 52.5
+     - 73.6
 
-The model's Q is 3.6 against 3.98 on transistors at tt, mainly because the
-model has no excess phase in the Gm2 and Gm3 loop. Its noise at A = 6 at
-ss_cold and ff_hot, 44.4 and 52.7 µVrms, is 3 to 4 % above the noise bench's
-43.1 and 50.9 µVrms (CI run of commit a80bdbe). Its largest input, 200.9 to
-266.5 mVrms, is above the thd bench's 155.8 to 188.3 mVrms, because a tanh
-has no rail and the fitted Ib is above the saturated current (next entry).
-dr_db is 73 to 74 dB against the stretch bound of 54 dB.
+The block runs on the extracted channel and VL from the slope at zero
+brought f0_err_pct from +2.35 to +2.46 % (the block runs of the core with
+the cells around it as schematics, tanh fitted over ±160 mV) to +0.07 %.
+The model's f0 shift at 50 mVrms runs 0.8 to 1.0 points beyond the
+transistors' (0.6 points before the bump diode grew to 0.8 µm), because the
+bump pair holds its transconductance flatter than a tanh of the same slope
+and then saturates more sharply (the fitted tanh's VL is 5 to 11 % above Ib
+over the slope at zero). At ss_cold that leaves model_level_shift 0.01 point
+inside its bound, so a model OTA shaped like the bump pair, rather than a
+tanh, is the next step for the model. The model's Q is
+3.6 to 3.7 against 4.1 to 4.2 for the transistors' fit, mainly because the
+model has no excess phase in the Gm2 and Gm3 loop, so its peak gain is 0.89.
+Its largest input, 203 to 252 mVrms, is above the thd bench's, because a
+tanh has no rail. dr_db is 73 to 74 dB against the stretch bound of 54 dB.
 
 ``make model-sweep`` runs the same bench at the three corners with the block
 noise at every code and the THD levels in steps of 1.5 dB (19 to 20 levels).
 Its input-referred noise falls nearly as 1/A, and the finer THD steps move
-vin_max_mvrms by less than 1.5 %:
+vin_max_mvrms by less than 1.5 %. From that run with the 0.5 µm bump diode,
+before the level window's change (not rerun since):
 
 .. list-table::
    :header-rows: 1
@@ -551,32 +581,32 @@ vin_max_mvrms by less than 1.5 %:
      - vin_max_mvrms
      - dr_db
    * - tt
-     - 233.3
-     - 122.6
-     - 85.3
-     - 66.3
-     - 55.2
-     - 47.7
-     - 222.4
-     - 73.4
+     - 233.1
+     - 122.5
+     - 85.1
+     - 66.1
+     - 55.0
+     - 47.6
+     - 214.5
+     - 73.1
    * - ss_cold
-     - 216.5
+     - 216.4
      - 113.7
-     - 79.1
+     - 79.0
      - 61.4
-     - 51.2
-     - 44.4
-     - 199.0
-     - 73.0
+     - 51.1
+     - 44.3
+     - 193.5
+     - 72.8
    * - ff_hot
-     - 257.7
-     - 135.7
-     - 94.2
+     - 257.4
+     - 135.5
+     - 94.0
+     - 73.2
+     - 60.8
+     - 52.5
+     - 245.1
      - 73.4
-     - 61.0
-     - 52.7
-     - 262.8
-     - 74.0
 
 Noise is in µVrms, from the model's small-signal equations and the block
 runs' .noise.
@@ -657,6 +687,37 @@ Planted fault of the model row
    VL rose from 158 to 192 mV at tt. A 1 µm diode gave +2.28 % at tt (met),
    and a 5 µm diode unbalanced the OTAs so far that benches/ac.sp found no
    lower −3 dB point.
+
+   Once VL came from the slope at zero, the model's small-signal f0 followed
+   the slipped transistors too: with the 2 µm patch applied to a copy of the
+   tree, the model bench at tt gave f0_err_pct +0.10 % (model_f0 met), and
+   f0_shift_err_pp −1.86 (the model −2.62 %, the transistors −0.76 %), so
+   the fault now names model_level_shift. After the bump diode grew to
+   0.8 µm (Level window at ss_cold), a 2 µm diode made the Gm1 sweep need
+   the transient fallback at tt, which stops the bench rather than giving a
+   figure, so the slip is now 1.6 µm: f0_err_pct +0.09 %, f0_shift_err_pp
+   −1.51 (the model −2.76 %, the transistors −1.25 %) at tt, against −0.83
+   without it, and the transistors' f0 falls to 1287 Hz.
+
+Sweeps near the rails at ss_cold
+   Swept to 40 mV inside the rails, Gm1's code-1 leg at ss_cold needed the
+   transient fallback at −440 mV, 100 mV above ground, which read −28.5 nA
+   at that point and left vout's current 0.09 nA apart on either side of it
+   depending on the sweep's direction (swept from 0 outward, the same).
+   The bench voids a block run with a transient fallback, so the model bench
+   failed at ss_cold. After the wider bump diode, Gm4's test leg did the
+   same at 190 mV above ground, with one point reading +0.97 nA in a curve
+   saturated at −0.87 nA. The Gm1 legs and the test legs are now swept with
+   their inputs 200 mV inside the rails, where the input pair's tail still
+   has room and each leg has saturated.
+
+Gm4 through swap
+   On the channel Gm4's inverting input is swap's output, not a port, so
+   Gm4's curve is read as vout's current while vout is swept, which also
+   carries every other conductance on vout. The Gm1 legs' sweeps hold Gm4's
+   input (xchan.xfilter_g4n) at vcm, so the code-1 sweep of vout gives
+   exactly that other conductance, and it is taken off Gm4's curve before
+   Ib and VL are found.
 
 Fault patches after the schematic redraw
    The leaf schematics were redrawn with wires in place of a label on every
@@ -854,6 +915,18 @@ N-well spacing
    Separate n-wells of one net 0.7 µm apart broke NBL.b (1.5 µm). Wells of
    one net in adjacent rows merge, and rows with several segments are 1.6 µm
    apart.
+
+Magic's count of NBL.d
+   ``make layout`` prints "Magic DRC errors 2" for filter_core and 4 for
+   channel (the first at 95.09, 5.5 µm and at 92.89, 58.9 µm). All are
+   NBL.d. The kit's Magic output rule writes nBuLay over every n-well that
+   holds an n-tap (a scratch cell of one tapped well showed it), so each of
+   bias_bank's tapped well segments carries its own nBuLay. The segments of
+   a row are 1.6 µm apart and all on vdd. Magic's NBL.d (2.2 µm) cannot tell
+   nets apart and counts them, while the kit's KLayout deck, which signoff
+   runs, applies NBL.d between different nets only and passes. Merging the
+   segments' wells would clear Magic's count too, and is left for the next
+   redraw of the bank.
 
 Open top plate of the reset capacitor
    A 0.42 µm TopVia1 area in meter_power got no cut from Magic, which needs
@@ -1087,3 +1160,154 @@ Ten mismatch samples at three corners
    and ±1.5 % is missed by the dice with the smallest kicks (tt sample 2:
    5.3 mV kick, −1.55 counts, +2.71 %), which a kick of well-defined size
    would serve (section Kick size).
+
+Level and supply
+----------------
+
+The OTAs are tanh-like, so their describing-function gain falls as vout
+and v1 swing, and f0 falls with it. THD at vout does not show this, because
+the resonator filters its own harmonics, so the level bench
+(scripts/level.tcl, benches/level.sp and benches/level_ac.sp) measures the
+detuning directly. At each level it runs three tones side by side, at
+f0/1.18, f0 and 1.18·f0 about the ac bench's f0, each settled for 6 ms and
+read over the next four periods. The fundamental of vin and vout gives each
+tone's complex gain, and a linear least-squares fit of a second-order
+bandpass through the three gains gives f0, Q and the peak gain. The same fit
+through ac gains at the same three tones is the small-signal reference, so
+the fit's own bias cancels in the shift (the fitted f0 lies 0.84 % below the
+ac bench's band-edge f0 at tt). The bench starts at 50 mVrms and brackets
+the level at which f0 has moved 2 % or the gain at the small-signal f0 has
+moved 1 dB, whichever comes first, in four levels at most between 5 and
+150 mVrms, and interpolates vin_linear_mvrms between the last two.
+
+At 5 mVrms the fit reads f0 0.05 % below the ac fit at every corner, which is
+the transient's own error. A 3 µs step reads f0 0.016 % below a 1 µs step at
+50 mVrms and tt. ``make level-curves`` runs the fixed levels 5, 10, 20, 35,
+50, 70, 100 and 150 mVrms at the three corners, and ``make level-plot``
+draws doc/level_curves.png from them. From that run on the tree committed
+with this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 shift at 35 / 50 / 70 / 100 mVrms
+     - Q at 5 / 50 / 100 mVrms
+     - gain change at 50 / 70 mVrms
+     - largest input within 2 % and 1 dB
+   * - tt
+     - −1.36 / −2.67 / −4.85 / −14.1 %
+     - 4.20 / 4.14 / 2.73
+     - −0.41 / −1.13 dB
+     - 42.3 mVrms
+   * - ss_cold
+     - −1.68 / −3.23 / −6.14 / −17.4 %
+     - 4.15 / 4.07 / 2.47
+     - −0.57 / −1.45 dB
+     - 38.1 mVrms
+   * - ff_hot
+     - −0.96 / −1.94 / −3.58 / −8.09 %
+     - 4.23 / 4.18 / 3.47
+     - −0.24 / −0.74 dB
+     - 50.7 mVrms
+
+The f0 criterion binds at every corner. The bracketing search of the bench
+itself gave 42.7, 38.3 and 50.8 mVrms, because it interpolates between
+levels closer to the crossing. The level_linear row (40 mVrms) was missed at
+ss_cold, where VL is smallest (137 mV against 151 mV at tt, from the model
+bench's slopes at zero). The table and doc/level_curves.png are of that
+circuit, before the wider bump diode of the next entry.
+
+Level window at ss_cold
+   Three attempts on copies of the schematic channel, each with f0 brought
+   back by the bank's reference diode, were run with the level, ac, noise,
+   power and thd benches at tt and ss_cold (``signoff sim ... --schematic``,
+   run folders not kept). Against the circuit as it was (38.4 mVrms at
+   ss_cold, 42.9 at tt, on the schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - vin_linear, ss_cold / tt
+        - Noise at A = 6, tt
+        - Power at A = 6, tt
+        - Cost
+      * - bump diode M5 0.8/20 µm in place of 0.5/20, reference diode 7.375
+          units in place of 7.625
+        - 43.3 / 46.9 mVrms
+        - 46.07 µVrms (46.10 before)
+        - 154.6 nW (151.5)
+        - none in the slice's footprint; two more series units in the bank
+      * - degeneration M2a and M2b 0.7/20 µm in place of 1/20, the same
+          reference diode
+        - 42.6 / 47.0 mVrms
+        - 46.24 µVrms
+        - 154.7 nW
+        - four devices a slice redrawn
+      * - Gm3 of six slices on a 42-unit leg with C2 of 15 pF, so that v1
+          swings two thirds as much
+        - 46.5 mVrms at ss_cold
+        - not run
+        - not run
+        - 5 pF of MIM and 14 bank units more
+
+   The wider bump diode passes more bump current, which holds gm flat over
+   a wider swing and lowers gm at zero a little, so f0 falls and the
+   reference diode gives it back. THD improves with it (183.5 against
+   178.0 mVrms at tt, 169.2 against 162.2 at ss_cold). It is built: M5 is
+   0.8/20 µm in wlr_slice's schematic and layout, the reference diode's
+   series half unit is now four units in series (a quarter unit), and the
+   bank's chain block has 20 rows in place of 18. channel and filter_core
+   pass DRC and LVS (``signoff run signoff/channel.toml`` and
+   ``signoff/filter_core.toml``), and on the extracted channel the level
+   bench at ss_cold gives 43.3 mVrms (``signoff sim signoff/shrellow.toml
+   level --corner ss_cold``). The mismatch record of test mode predates the
+   change.
+
+Supply rejection
+   benches/supply.sp drives vdd with an ac source of 1 V, holds vcm and iref
+   still (they come from outside the channel) and lets the word's high bits
+   ripple with vdd, because the logic that drives them shares the supply. On
+   the extracted channel vdd reaches vout at f0 26 to 27 dB down at A = 1 and
+   at A = 6, and 62 to 70 dB down at 100 Hz. The supply_f0 row asks for
+   −40 dB at A = 1 and stays on the pending list.
+
+   With vout and v1 held by sources, the current that vdd pushes into each
+   rises in proportion to frequency, so the path is capacitive: 1.44 nA into
+   vout and 0.54 nA into v1 per volt at 1.45 kHz on the extracted channel.
+   On the schematic channel, with each cell's supply split off in turn, 0.65
+   of the 0.89 nA into vout comes through Gm2's slices, whose inputs are on
+   vout, and 0.45 of the 0.46 nA into v1 through Gm3's slices. swap gives
+   0.12 nA and the comparator 0.08 nA. The cause is the gate-drain
+   capacitance of each slice's input devices, about 0.6 fF per µm of width:
+   the pair's drains sit on the load's arms, which follow vdd at about 0.96
+   of its ripple, and the bump devices' drains are on vdd itself. Forcing
+   the loads' bias lines (vcp, vcn) to track vdd changed nothing, and the
+   extracted wiring between vout and vdd (12.9 fF) and between v1 and vdd
+   (4.6 fF) adds about 1.8 dB.
+
+   Three attempts, each an ac run of the supply deck on a copy of the
+   schematic channel (not committed), at A = 1 and f0:
+
+   1. iref's own 1 pF to ground instead of to vdd, as a bound on what
+      filtering the bias against vdd can give: −28.9 dB against −27.9 dB at
+      tt.
+   2. A cascode on the bump devices alone, its gate from an ideal source
+      with no ripple: −29.2 dB at tt.
+   3. Cascodes (10/0.5 µm) on the input pairs and the bump devices of every
+      slice, their gate from an ideal source with no ripple: −39.5 dB at tt
+      (vcas 0.85 V), −40.0, −39.3 and −37.2 dB at ss_cold (vcas 0.72, 0.78
+      and 0.84 V, against −28.4 dB without) and −39.6 and −39.1 dB at ff_hot
+      (vcas 0.91 and 1.01 V, against −27.7 dB). At ss_cold a vcas of 0.84 V
+      leaves Gm2's curve over ±0.3 V as it was, 0.78 V compresses it by
+      about 5 % at +0.24 V, and 0.72 V more.
+
+   So even ideal cascodes stay at about −39.5 dB on the schematic, about
+   −37.5 dB with the extracted wiring. The best vcas moves with the corner's
+   vdd, so building them needs a cascode bias that follows vdd at DC and is
+   filtered against its ripple (a replica pMOS diode from
+   vdd on a 0.1 to 0.4 nA leg with about 4 pF to ground, a corner of 100 to
+   500 Hz), 48 cascode devices, a new slice and core layout and a new
+   mismatch record of test mode. That is not built, and the figure stands
+   as stated in the datasheet.

@@ -279,6 +279,70 @@ The last column says whether that run has been made on the current design.
      - yes, tree of commit 385ef03: 29 of 30 runs give a code, each within
        ±2 counts and ±3 % (design notes, Ten mismatch samples at three
        corners)
+   * - R4.2
+     - A = 1, tones at 0.85, 1 and 1.18 times f0: at 50 mVrms f0 has fallen
+       1.1 to 2.2 % and Q is 3.69 to 3.92; at 100 mVrms f0 has fallen 9 to
+       15 % and the gain at the small-signal f0 is down 1.7 to 3 dB, while
+       THD at vout stays under 2 % up to 157 to 188 mVrms, because the
+       resonator filters its own harmonics. The thd row is not the channel's
+       linear input, and a threshold at 0.6 of the 2 % THD level would hold
+       vout where f0 has moved about 10 %.
+     - serious
+     - a level bench states f0, Q and the gain against level at every corner
+       and the largest input with f0 within 2 % and the gain at f0 within
+       1 dB (own row, at least 40 mVrms); agc mode's upper threshold is set
+       at that level
+     - level rows at every corner, ``make level-curves``; lvl_det rows in
+       agc mode
+     - level rows: yes, CIREF: LEVELFIG; missed at ss_cold and on the
+       pending list (design notes, Level window at ss_cold); lvl_det not
+       built yet (agc mode)
+   * - R4.3
+     - vdd to vout at the peak is −27 dB at every corner, about 1.3 nA into
+       C1 per volt of vdd, and nothing states it.
+     - serious
+     - a supply bench at every corner; the dominant path found (the
+       gate-drain capacitance of the OTA slices' input devices, whose drains
+       ride on vdd) and three attempts made; cascodes with a filtered bias
+       that follows vdd are planned and not built
+     - supply rows at every corner
+     - yes, CIREF: SUPPLYFIG; missed, on the pending list with its attempts
+       (design notes, Supply rejection)
+   * - R4.4
+     - model_f0 moved to +2.35 to +2.46 % against ±3 %: the block runs took
+       the core with the cells around it as schematics, and the tanh's
+       Ib/VL was fitted over ±160 mV.
+     - serious
+     - block runs on the extracted channel; Ib from the saturated ends and VL
+       from the slope at zero; the model's f0 shift at 50 mVrms compared with
+       the transistors' (own row, within 1 point)
+     - model_f0 and model_level_shift at every corner
+     - yes, CIREF: MODELFIG
+   * - R4.5
+     - Code 1 to 6 under a 10 mVrms tone moves vout's average by 2.1 to
+       3.6 mV, the even-order part of the detuning at that level.
+     - minor
+     - the datasheet states the shift of vout's average when the code
+       changes under signal
+     - the channel bench prints average_shift_mv; agc_attack in agc mode
+     - channel bench: yes, CIREF: SHIFTFIG; agc_attack not built yet (agc
+       mode)
+   * - R4.6
+     - f0 under mismatch is stated nowhere, while a bank integrator needs the
+       spread from channel to channel.
+     - minor
+     - the datasheet states f0's mean and σ over the ac bench's 30 samples at
+       every corner
+     - ac bench samples, in the datasheet
+     - yes, CIREF
+   * - R4.7
+     - ``make layout`` prints Magic DRC errors for filter_core and channel,
+       all NBL.d, while the kit's KLayout deck passes, and nothing says why.
+     - minor
+     - the design notes state which nets meet there and why the kit's deck
+       signs off (Magic's count of NBL.d)
+     - make layout's printed count and the design note
+     - yes: 2 and 4 errors, explained and not cleared
    * - R4.8
      - ss_cold, samples 8 and 9 of the testmode run stop with "Timestep too
        small", so two dice give no code.
@@ -288,6 +352,28 @@ The last column says whether that run has been made on the current design.
      - make testmode-mismatch at ss_cold, every sample run
      - yes, tree of commit 385ef03; one run of thirty still stops (design
        notes, Comparator resolving with its inputs tied); open
+   * - R5.1
+     - agc mode, 30 samples: offsets in the detector, vout's own DC offset and
+       the shift of vout's average between codes put the ratio of the two
+       thresholds under 2.5 in 8 to 16 % of samples, and can put vlo near
+       the detector's own noise.
+     - serious
+     - detector slices with VLd near VL, large mirrors and reference legs,
+       each referred to a slow follower of its own node's DC, both half-waves
+       OR-ed; rows on the ratio and on vlo
+     - lvl_det bench on the extracted channel at codes 1 and 6, 30 samples
+       at every corner; an Icarus skirt-tone case with the worst sample
+     - not built yet (agc mode)
+   * - R5.2
+     - A = 1, a steady 700 Hz tone of about 80 mVrms: vout sits below vlo
+       while v1 reaches vhi after a step to A = 2, so the gain pumps by 6 dB
+       at about 14 Hz.
+     - serious
+     - the v1 slice gets its own lo, OR-ed into lo, so the gain steps up only
+       when both nodes are below lo
+     - Icarus loop cases of steady tones at 0.5, 0.63 and 0.75·f0 through
+       the code edges; the lvl_det bench prints v1's thresholds
+     - not built yet (agc mode)
    * - R5.3
      - A die with an 11 mV kick needs 4 to 5 ms more growth before its
        window reaches ten times the comparator's threshold, and the same
@@ -299,12 +385,64 @@ The last column says whether that run has been made on the current design.
      - make testmode-mismatch at tt, ss_cold and ff_hot, with each sample's
        kick, window amplitude and first-code time
      - yes, tree of commit 385ef03
+   * - R5.4
+     - With agc mode, a transistor attack run of about 10 ms at every corner,
+       the level bench's tones and the 30-sample detector runs take CI past
+       30 minutes.
+     - serious
+     - agc_attack of 4 ms or less, started first; no step while soft judged
+       from the hi latch; the level bench as a short bracketing search on
+       the transistors
+     - clean-clone CI with agc mode landed, wall time and each bench's time
+       stated
+     - level bench: yes, CIREF: CITIME; agc mode not built yet
+   * - R5.5
+     - agc_ctrl counts its hold-off in ticks, which carry no f0, so the
+       hold-off does not scale across a filter bank.
+     - serious (filter-bank tile)
+     - the hold-off from a timer that scales with iref, restarted at each
+       step and read on tick
+     - Icarus cases at tick 0.5 and 2 kHz with iref at 0.25 and 1 times
+       nominal
+     - not built yet (agc mode, filter-bank tile)
+   * - R5.6
+     - The sub-budgets of agc mode add up to 178 nW against a total of 175.
+     - minor
+     - detectors 8 nW or less, agc_ctrl 16 nW or less, total 175 nW or less
+     - agc_power row
+     - not built yet (agc mode)
+   * - R5.7
+     - word_mux follows g as soon as agc rises, while agc_ctrl's isolated
+       outputs read 0 until its first load, so Gm1 is off for 1.5 to 6 ms,
+       or for good with tick stopped.
+     - minor
+     - word_mux takes g only after a ready bit from agc_ctrl
+     - Icarus and logic cases of agc raised under a tone, at tick 0.5 kHz and
+       with tick stopped
+     - not built yet (agc mode)
+   * - R5.8
+     - The starved latches power up in either state, so the first tick after
+       the load can step g down.
+     - minor
+     - the load at enable and at test fall counts as a step: it clears the
+       latches and starts the hold-off
+     - Icarus case of test falling in agc mode under silence
+     - not built yet (agc mode)
+   * - R5.9
+     - A starved current comparator needs its trip charge from a small
+       overdrive while a tone's peak is above threshold, so thresholds
+       measured at DC differ from those a tone sees.
+     - minor
+     - vhi and vlo measured with tones at 0.5, 1 and 2·f0
+     - the lvl_det bench with tones
+     - not built yet (agc mode)
 
 R2.1 comes from a second reading of the plan against the requirements, and
 R2.2 to R2.9 from the second review after the first circuit ran, also done
 without simulation in the review itself. R3.1 to R3.8 come from a third
 review, of the plan for agc mode and the filter-bank tile, again by reading
-and hand calculation alone. R4.1 and R4.8 come from a fourth review, which read the drawn channel's
-netlists and the waveforms of separate runs on its extraction, and R5.3 from
-a fifth, by reading and hand calculation. The other findings of those two
-reviews belong to later work and are not in the table yet.
+and hand calculation alone. R4.1 to R4.8 come from a fourth review, which
+read the drawn channel's netlists and the waveforms of separate runs on its
+extraction, and R5.1 to R5.9 from a fifth, by reading and hand calculation.
+Where a fix belongs to agc mode or the filter-bank tile, its row says so and
+no run has been made.

@@ -1,52 +1,26 @@
-# Command bench model: block runs of the filter core, the real-number model in Icarus, and the transistors' f0
+# Command bench model: block runs of the extracted channel, the real-number model in Icarus, and the transistors' f0
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 source [file join [file dirname [file normalize [info script]]] thd.tcl]
+source [file join [file dirname [file normalize [info script]]] level.tcl]
 
 namespace eval model {
-    # Half-width of the fitted part of each OTA's curve, V. Over +-400 mV the
-    # tanh's Ib / VL lands about 5 % above the slope at zero, because the bump pair holds gm flat and then saturates more
-    # sharply than a tanh, and the model's f0 would follow it.
+    # Half-width of the tanh fit printed beside each OTA's parameters, V. Over
+    # +-160 mV the fitted Ib / VL lands about 2 % above the slope at zero,
+    # because the bump pair holds gm flat and then saturates more sharply than
+    # a tanh, so the parameters take VL from the slope at zero instead.
     variable range 0.16
-    variable sources {model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv model/model_bench.sv}
-}
 
-# Solves A x = b by Gaussian elimination with partial pivoting
-proc model::solve {matrix vector} {
-    set size [llength $vector]
-    for {set row 0} {$row < $size} {incr row} {
-        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $column] == 0.0} {
-            error "singular system"
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k <= $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $matrix $row $size]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
+    # Largest slope of a saturated end, as a fraction of the slope at zero
+    variable flat 0.05
+
+    # Input level of the f0 shift that the model and the transistors are
+    # compared at, mVrms, and the small level of the model's reference tones
+    variable shift_level 50.0
+    variable small_level 1.0
+
+    variable sources {model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv model/model_bench.sv}
 }
 
 # Least-squares fit of y = sign * ib * tanh((x - x0) / vl) + i0 over the whole
@@ -106,7 +80,7 @@ proc model::fit_tanh {xs ys sign} {
             for {set j 0} {$j < 4} {incr j} {
                 lset damped $j $j [expr {[lindex $normal $j $j] * (1.0 + $damping)}]
             }
-            set step [model::solve $damped $gradient]
+            set step [level::solve $damped $gradient]
             set trial [lmap p $parameters d $step {expr {$p + $d}}]
             if {[lindex $trial 0] > 0 && [lindex $trial 1] > 0} {
                 set trial_error [model::tanh_error $xs $ys $sign $trial]
@@ -156,6 +130,105 @@ proc model::slope {xs ys} {
         error "every x is the same"
     }
     return [expr {$sxy / $sxx}]
+}
+
+# Index of x = 0 in the middle of a sweep of at least minimum numeric pairs
+proc model::middle {xs ys minimum what} {
+    set count [llength $xs]
+    if {$count < $minimum || $count != [llength $ys]} {
+        error "$what need $minimum or more pairs of x and y"
+    }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set middle [expr {$count / 2}]
+    if {abs([lindex $xs $middle]) > 1e-9} {
+        error "the sweep has no point at zero in its middle"
+    }
+    return $middle
+}
+
+# Slope of a sweep at x = 0, from the central differences over the two
+# nearest pairs of points (Richardson extrapolation), which cancels the
+# curvature that a difference over one pair keeps
+proc model::slope_at_zero {xs ys} {
+    set middle [model::middle $xs $ys 5 "a slope at zero"]
+    set near [expr {[lindex $xs $middle+1] - [lindex $xs $middle-1]}]
+    set far [expr {[lindex $xs $middle+2] - [lindex $xs $middle-2]}]
+    if {$near <= 0 || $far <= 0} {
+        error "the sweep does not rise"
+    }
+    if {abs($far - 2 * $near) > 1e-6 * $far} {
+        error "the sweep's steps about zero are not even"
+    }
+    set inner [expr {([lindex $ys $middle+1] - [lindex $ys $middle-1]) / $near}]
+    set outer [expr {([lindex $ys $middle+2] - [lindex $ys $middle-2]) / $far}]
+    return [expr {(4 * $inner - $outer) / 3.0}]
+}
+
+# Saturated ends of a transconductor's curve: on each side of x = 0, the
+# middle of the flattest step, which must be flatter than flat times gm0.
+# Beyond it the curve may droop or, where the OTA's output is the swept node,
+# break away near the rail. Returns a dict of low and high (the currents) and
+# x_low and x_high (where they were found).
+proc model::saturation {xs ys gm0} {
+    variable flat
+    set count [llength $xs]
+    set middle [model::middle $xs $ys 8 "saturated ends"]
+
+    foreach side {low high} first [list 0 [expr {$middle + 1}]] last [list [expr {$middle - 2}] [expr {$count - 2}]] {
+        set best ""
+        for {set k $first} {$k <= $last} {incr k} {
+            set step [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
+            if {$step <= 0} {
+                error "the sweep does not rise"
+            }
+            set slope [expr {abs([lindex $ys $k+1] - [lindex $ys $k]) / $step}]
+            if {$best eq "" || $slope < $best} {
+                set best $slope
+                set place $k
+            }
+        }
+        if {$best eq "" || $best > $flat * abs($gm0)} {
+            error "the curve does not saturate on its $side side"
+        }
+        dict set result $side [expr {([lindex $ys $place] + [lindex $ys $place+1]) / 2.0}]
+        dict set result x_$side [expr {([lindex $xs $place] + [lindex $xs $place+1]) / 2.0}]
+    }
+    return $result
+}
+
+# One OTA's curve, sign +1 or -1 as it is wired: Ib from the saturated ends
+# and VL from the slope at zero, so that Ib / VL is the small-signal gm, and
+# beside them the tanh fit over the central range. Returns a dict of ib, vl,
+# gm0, x_low, x_high, fit_ib, fit_vl and fit_rms.
+proc model::characterise {xs ys sign} {
+    variable range
+    set gm0 [expr {$sign * [model::slope_at_zero $xs $ys]}]
+    if {$gm0 <= 0} {
+        error "the slope at zero has the wrong sign"
+    }
+    set ends [model::saturation $xs $ys $gm0]
+    set ib [expr {$sign * ([dict get $ends high] - [dict get $ends low]) / 2.0}]
+    if {$ib <= 0} {
+        error "the saturated ends do not rise with sign $sign"
+    }
+
+    set kept_xs {}
+    set kept_ys {}
+    foreach x $xs y $ys {
+        if {abs($x) <= $range + 1e-9} {
+            lappend kept_xs $x
+            lappend kept_ys $y
+        }
+    }
+    set fit [model::fit_tanh $kept_xs $kept_ys $sign]
+
+    return [dict create ib $ib vl [expr {$ib / $gm0}] gm0 $gm0 \
+        x_low [dict get $ends x_low] x_high [dict get $ends x_high] \
+        fit_ib [dict get $fit ib] fit_vl [dict get $fit vl] fit_rms [dict get $fit rms]]
 }
 
 # Two columns of a wrdata table: the sweep and one vector
@@ -253,14 +326,67 @@ proc model::input_noise {parameters gm1 go1 out v1 source} {
     return [expr {sqrt($total) / $peak}]
 }
 
-# Block runs of the core with its ports held and of the nodes with their cells,
-# then the transistors' ac f0. Returns the model's parameters, the fits, the
-# test legs, the noise spectra and the f0 as a dict.
+# The model's complex gain at one tone and level, A = 1, as {frequency re im}.
+# The input is the model bench's sine from time 0, so its phasor is taken from
+# the same times as vout's.
+proc model::level_point {folder frequency level} {
+    set amplitude [expr {$level * sqrt(2) * 1e-3}]
+    set table [model::tone_wave $folder $frequency $amplitude]
+    set times [dict get $table 0]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set inputs [lmap t $times {expr {$amplitude * sin($omega * $t)}}]
+    lassign [level::phasor $times $inputs $frequency] in_re in_im
+    lassign [level::phasor $times [dict get $table 1] $frequency] out_re out_im
+    set power [expr {$in_re ** 2 + $in_im ** 2}]
+    return [list $frequency [expr {($out_re * $in_re + $out_im * $in_im) / $power}] \
+        [expr {($out_im * $in_re - $out_re * $in_im) / $power}]]
+}
+
+# The model's figures at shift_level against its own tones at small_level,
+# the three tones about its f0 as the level bench places them
+proc model::level_shift {folder f0} {
+    variable shift_level
+    variable small_level
+    set tones [level::tones $f0]
+    set reference [lmap tone $tones {model::level_point $folder $tone $small_level}]
+    set points [lmap tone $tones {model::level_point $folder $tone $shift_level}]
+    return [level::figures $reference $points]
+}
+
+# The transistors' figures at shift_level, as the level bench finds them: ac
+# points at the three tones about the ac f0, and a transient of each tone
+proc model::transistor_shift {folder header netlist f0} {
+    variable shift_level
+    set benches [file join $spice::root benches]
+    set tones [level::tones $f0]
+    set amplitude [expr {$shift_level * sqrt(2) * 1e-3}]
+    set jobs {}
+    foreach tone $tones index {1 2 3} {
+        lappend jobs level_$index [spice::compose [file join $benches level.sp] $header $netlist $folder \
+            [list ".param amplitude=$amplitude frequency=$tone run=$index"]]
+    }
+    foreach tone $tones index {1 2 3} {
+        lappend jobs level_ac_$index [spice::compose [file join $benches level_ac.sp] $header $netlist $folder \
+            [list ".param tone=$tone"]]
+    }
+    set logs [spice::run_all $folder $jobs 3]
+    set reference {}
+    set points {}
+    foreach tone $tones index {1 2 3} {
+        set log [dict get $logs level_ac_$index]
+        lappend reference [list $tone [spice::value $log gain_re] [spice::value $log gain_im]]
+        lappend points [list $tone {*}[level::gain [file join $folder level_wave_$index] $tone]]
+    }
+    return [level::figures $reference $points]
+}
+
+# Block runs of the extracted channel with vout and v1 held, of the core's
+# test mode, and of the trim, then the transistors' ac f0. Returns the model's
+# parameters, the fits, the test legs, the noise spectra and the f0 as a dict.
 proc model::blocks {folder header netlist sweep} {
-    variable range
     set benches [file join $spice::root benches]
     set jobs {}
-    set decks {model_nodes model_loop model_gm1 model_trim ac}
+    set decks {model_loop model_gm1 model_nodes model_test model_trim ac}
     if {$sweep} {
         lappend decks model_noise_codes
     }
@@ -285,51 +411,65 @@ proc model::blocks {folder header netlist sweep} {
             puts "note: the operating point of $name converged by the transient fallback"
         }
     }
-    set log [dict get $logs model_gm1]
+    set log [dict get $logs model_test]
     foreach name {leg_icmp_na leg_istep_na leg_irst_na} {
         dict set result legs $name [spice::value $log $name]
     }
     dict set result f0_transistor [spice::value [dict get $logs ac] f0_hz]
 
-    # Tanh fits at zero output voltage, over the central range of the sweep,
-    # currents in nA while fitting. The nested sweeps also give the output
-    # conductance at zero input, from the outer sweep's -20, 0 and +20 mV.
+    # Each OTA's curve at zero output voltage, currents in nA, and the output
+    # conductance at zero input. The nested sweeps of Gm2 and of test mode
+    # give it from the outer sweep's -20, 0 and +20 mV, and each Gm1 leg from
+    # a sweep of vout of its own. Gm4's outer sweep is v1, which moves Gm3's
+    # current and no conductance.
     set wiring {
-        gm1_1 1 3 gm1_2 1 3 gm1_4 1 3 gm1_test 1 3 gm2 1 3 gm3 -1 1 gm4 -1 1 gm4_test 1 3
+        gm1_1 1 1 go_1 gm1_2 1 1 go_2 gm1_4 1 1 go_4 gm1_test 1 3 nested
+        gm2 1 3 nested gm3 -1 1 none gm4 -1 3 none gm4_test 1 3 nested
     }
     set outputs {-0.02 0.0 0.02}
-    foreach {name sign count} $wiring {
+    foreach {name sign count conductance} $wiring {
         set runs [model::segments $folder model_$name $count]
         lassign [lindex $runs [expr {$count / 2}]] xs ys
-        set kept_xs {}
-        set kept_ys {}
-        foreach x $xs y $ys {
-            if {abs($x) <= $range + 1e-9} {
-                lappend kept_xs $x
-                lappend kept_ys [expr {1e9 * $y}]
-            }
-        }
-        set fit [model::fit_tanh $kept_xs $kept_ys $sign]
-        dict set fit saturated [expr {1e9 * abs([lindex $ys end] - [lindex $ys 0]) / 2.0}]
         set middle [expr {[llength $xs] / 2}]
         if {abs([lindex $xs $middle]) > 1e-9} {
             error "model_$name: the sweep has no point at zero"
         }
-        dict set fit gm_zero [expr {abs([model::slope [lrange $xs $middle-1 $middle+1] [lrange $ys $middle-1 $middle+1]])}]
-        dict set result fits $name $fit
-        set suffix [string range $name 2 end]
-        dict set parameters ib$suffix [expr {1e-9 * [dict get $fit ib]}]
-        dict set parameters vl$suffix [dict get $fit vl]
-        if {$count == 3} {
-            set currents [lmap run $runs {lindex $run 1 $middle}]
-            set go($name) [expr {-[model::slope $outputs $currents]}]
+        set curves($name) [list $xs [lmap y $ys {expr {1e9 * $y}}]]
+        switch -- $conductance {
+            nested {
+                set currents [lmap run $runs {lindex $run 1 $middle}]
+                set go($name) [expr {-[model::slope $outputs $currents]}]
+            }
+            none {}
+            default {
+                lassign [model::curve $folder model_$conductance] xs ys
+                set go($name) [expr {-[model::slope $xs $ys]}]
+            }
         }
     }
 
-    # vout carries Gm1, Gm3 and Gm4. Code 3 less code 2 gives the code-1 leg,
-    # code 1 less that leg gives Gm3 and Gm4 together, which share it in
-    # proportion to their tail currents, and codes 2 and 4 less the two give
-    # their legs. In test mode Gm1 is on its code-4 leg, which leaves the rest
+    # Gm4 senses vout, so its sweep also carries every other conductance on
+    # vout. The code-1 sweep of Gm1, read with Gm4's input held, is exactly
+    # that conductance, and comes off Gm4's curve before the fit.
+    lassign $curves(gm4) xs ys
+    set curves(gm4) [list $xs [lmap x $xs y $ys {expr {$y + 1e9 * $go(gm1_1) * $x}}]]
+
+    # Ib and VL of each OTA
+    foreach {name sign count conductance} $wiring {
+        if {[catch {model::characterise {*}$curves($name) $sign} fit]} {
+            error "model_$name: $fit"
+        }
+        dict set fits $name $fit
+        set suffix [string range $name 2 end]
+        dict set parameters ib$suffix [expr {1e-9 * [dict get $fit ib]}]
+        dict set parameters vl$suffix [dict get $fit vl]
+    }
+    dict set result fits $fits
+
+    # vout carries Gm1, Gm3, Gm4 and the cells. Code 3 less code 2 gives the
+    # code-1 leg, code 1 less that leg gives Gm3, Gm4 and the cells together,
+    # which Gm3 and Gm4 share in proportion to their tail currents, and codes 2
+    # and 4 less the two give their legs. In test mode Gm1 is on its code-4 leg, which leaves the rest
     # of the two test sweeps' conductance to Gm4's test leg.
     lassign [model::curve $folder model_go_3] xs ys
     set go(code_3) [expr {-[model::slope $xs $ys]}]
@@ -394,13 +534,18 @@ proc model::icarus {folder arguments} {
     return $output
 }
 
-# THD of the model at a level in mVrms, A = 1
-proc model::tone {folder frequency level} {
+# The model's vout under a sine of amplitude V peak, A = 1, as a table of
+# time and vout
+proc model::tone_wave {folder frequency amplitude} {
     variable tones
     set name model_tone_[incr tones]
-    set amplitude [expr {$level * sqrt(2) * 1e-3}]
     model::icarus $folder [list +mode=tone +code=1 +amplitude=$amplitude +frequency=$frequency +wave=$name]
-    set table [waveform::read_table [file join $folder $name] 2]
+    return [waveform::read_table [file join $folder $name] 2]
+}
+
+# THD of the model at a level in mVrms, A = 1
+proc model::tone {folder frequency level} {
+    set table [model::tone_wave $folder $frequency [expr {$level * sqrt(2) * 1e-3}]]
     set percent [thd::percent [dict get $table 0] [dict get $table 1] $frequency]
     puts [format "model_thd_%s_pct = %.4f" [string map {. p} $level] $percent]
     return $percent
@@ -411,6 +556,7 @@ proc model::tone {folder frequency level} {
 proc model::main {} {
     variable sources
     variable tones 0
+    variable shift_level
     lassign [spice::environment] folder header netlist
     set sweep [expr {[info exists ::env(MODEL_SWEEP)] && $::env(MODEL_SWEEP) eq "1"}]
     set temperature [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 27.0}]
@@ -424,9 +570,10 @@ proc model::main {} {
     }
     close $channel
     dict for {name fit} [dict get $blocks fits] {
-        puts [format "%s: ib %.4f nA, vl %.2f mV, gm %.3f nS, slope at zero %.3f nS, ends of the sweep %.4f nA, fit rms %.2f %% of ib" \
-            $name [dict get $fit ib] [expr {1e3 * [dict get $fit vl]}] [dict get $fit gm] \
-            [expr {1e9 * [dict get $fit gm_zero]}] [dict get $fit saturated] [expr {100 * [dict get $fit rms]}]]
+        dict with fit {}
+        puts [format "%s: ib %.4f nA, vl %.2f mV, slope at zero %.3f nS, saturated at %+.3f and %+.3f V, tanh fit ib %.4f nA, vl %.2f mV, gm %.3f nS, rms %.2f %% of ib" \
+            $name $ib [expr {1e3 * $vl}] $gm0 $x_low $x_high $fit_ib [expr {1e3 * $fit_vl}] \
+            [expr {$fit_ib / $fit_vl}] [expr {100 * $fit_rms}]]
     }
     dict for {name value} [dict get $blocks legs] {
         puts "$name = $value"
@@ -476,6 +623,15 @@ proc model::main {} {
             puts [format "vn_in_code%d_uv = %.3f" $code [expr {1e6 * $vn}]]
         }
     }
+    # f0 shift at one level, the model against the transistors
+    set model_level [model::level_shift $folder $f0_model]
+    set transistor_level [model::transistor_shift $folder $header $netlist $f0_transistor]
+    foreach {name figures} [list model $model_level transistor $transistor_level] {
+        puts [format "%s level %.1f mVrms: f0 %.3f Hz (shift %+.3f %%), Q %.4f, gain %.5f, gain change at f0 %+.3f dB" \
+            $name $shift_level [dict get $figures f0] [dict get $figures shift] [dict get $figures q] \
+            [dict get $figures gain] [dict get $figures change]]
+    }
+
     puts "note: the model's noise is an estimate from .noise of the block runs, referred to the input through the model's small-signal equations"
     puts [format "f0_model_hz = %.3f" $f0_model]
     puts [format "q_model = %.4f" $q_model]
@@ -485,6 +641,10 @@ proc model::main {} {
     puts [format "vn_in_a6_uv = %.3f" [expr {1e6 * $vn_6}]]
     puts [format "f0_err_pct = %.3f" [expr {100.0 * ($f0_model - $f0_transistor) / $f0_transistor}]]
     puts [format "dr_db = %.2f" [expr {20 * log10(1e-3 * $vin_max / $vn_6)}]]
+    set name [string map {. p} [format %g $shift_level]]
+    puts [format "f0_shift_%s_model_pct = %.4f" $name [dict get $model_level shift]]
+    puts [format "f0_shift_%s_transistor_pct = %.4f" $name [dict get $transistor_level shift]]
+    puts [format "f0_shift_err_pp = %.4f" [expr {[dict get $model_level shift] - [dict get $transistor_level shift]}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,8 +1,10 @@
 # Datasheet plots from a finished sign-off run of signoff/shrellow.toml
 #
 # usage: tclsh scripts/plots.tcl RUN OUT
-#   RUN  the run's folder (build/signoff/shrellow), with spec/ and spice/ in it
-#   OUT  folder for the PNG files (doc)
+#        tclsh scripts/plots.tcl level CURVES OUT
+#   RUN     the run's folder (build/signoff/shrellow), with spec/ and spice/ in it
+#   CURVES  make level-curves' folder (build/level_curves)
+#   OUT     folder for the PNG files (doc)
 #
 # The ac and noise decks of the run are rerun in plain ngspice with a wrdata
 # line added, because signoff keeps no waveforms of them. THD and the test-mode
@@ -161,6 +163,70 @@ proc plots::thd {run out work} {
     }]
 }
 
+# f0 shift, Q and gain change against input level, from make level-curves
+proc plots::level {curves out work} {
+    set corners {tt ss_cold ff_hot}
+    set plots {}
+    foreach corner $corners {
+        set path [file join $curves $corner level_points.txt]
+        set text [spice::read_file $path]
+        if {![regexp -line {^# small-signal fit: f0 (\S+) Hz} $text -> f0]} {
+            error "$path has no small-signal fit"
+        }
+        set rows {}
+        foreach line [split $text \n] {
+            if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 5} {
+                error "unparsed line in $path: $line"
+            }
+            foreach field $fields {
+                if {![string is double -strict $field]} {
+                    error "unparsed line in $path: $line"
+                }
+            }
+            lassign $fields level frequency q gain change
+            lappend rows [format "%s %.4f %s %s" $level [expr {100.0 * ($frequency / $f0 - 1)}] $q $change]
+        }
+        if {[llength $rows] < 2} {
+            error "$path has [llength $rows] levels"
+        }
+        set data [file join $work level_$corner.dat]
+        spice::write_file $data [join $rows \n]\n
+        lappend plots $data $corner
+    }
+
+    set lines {}
+    foreach column {2 3 4} {
+        set entries {}
+        foreach {data corner} $plots {
+            lappend entries "\"$data\" using 1:$column with linespoints lw 2 pt 7 title \"$corner\""
+        }
+        lappend lines [join $entries ", "]
+    }
+    gnuplot [subst {
+        set terminal pngcairo size 640,720 font "sans,10" noenhanced
+        set output "[file join $out level_curves.png]"
+        set multiplot layout 3,1
+        set logscale x
+        set grid
+        set xrange \[4:170\]
+        set xtics (5, 10, 20, 35, 50, 70, 100, 150)
+        set key bottom left
+        set ylabel "f0 shift (%)"
+        set yrange \[-25:1\]
+        plot [lindex $lines 0], -2 with lines dt 2 lc rgb "black" title "-2 %"
+        set ylabel "Q"
+        set yrange \[2:4.5\]
+        plot [lindex $lines 1]
+        set ylabel "gain change at f0 (dB)"
+        set xlabel "input level at A = 1 (mVrms)"
+        set yrange \[-6:0.5\]
+        plot [lindex $lines 2], -1 with lines dt 2 lc rgb "black" title "-1 dB"
+        unset multiplot
+    }]
+}
+
 # test-mode transient: vout, hold and the code frame
 proc plots::testmode {run out work} {
     variable corner
@@ -233,8 +299,15 @@ proc plots::testmode {run out work} {
 }
 
 proc plots::main {arguments} {
+    if {[lindex $arguments 0] eq "level" && [llength $arguments] == 3} {
+        lassign $arguments - curves out
+        set work [file normalize build/plots]
+        file mkdir $work $out
+        level [file normalize $curves] [file normalize $out] $work
+        return
+    }
     if {[llength $arguments] != 2} {
-        error "usage: tclsh scripts/plots.tcl RUN OUT"
+        error "usage: tclsh scripts/plots.tcl RUN OUT, or tclsh scripts/plots.tcl level CURVES OUT"
     }
     lassign $arguments run out
     set run [file normalize $run]

@@ -43,6 +43,57 @@ test slope-known {the slope of a line, in both orders} -body {
     list [model::slope {0 1 2 3} {1 3 5 7}] [model::slope {3 2 1 0} {7 5 3 1}] [model::slope {0 1 2} {5 2 -1}]
 } -result {2.0 2.0 -3.0}
 
+# A tanh of VL 50 mV in steps of 10 mV saturates well inside +-500 mV, so
+# its ends are Ib and its slope at zero Ib / VL
+proc fine_tanh {ib vl sign} {
+    set xs {}
+    set ys {}
+    for {set k -50} {$k <= 50} {incr k} {
+        set x [expr {0.01 * $k}]
+        lappend xs $x
+        lappend ys [expr {$sign * $ib * tanh($x / $vl) + 0.3}]
+    }
+    return [list $xs $ys]
+}
+
+test characterise-known-tanh {Ib from the saturated ends and VL from the slope at zero} -body {
+    lassign [fine_tanh 14.0 0.05 1] xs ys
+    set fit [model::characterise $xs $ys 1]
+    list [format %.3f [dict get $fit ib]] [format %.4f [dict get $fit vl]] [format %.0f [dict get $fit gm0]] \
+        [expr {[dict get $fit x_low] < -0.15 && [dict get $fit x_high] > 0.15}]
+} -result {14.000 0.0500 280 1}
+
+test characterise-falling {a curve wired the other way round gives the same Ib and VL with sign -1} -body {
+    lassign [fine_tanh 4.0 0.05 -1] xs ys
+    set fit [model::characterise $xs $ys -1]
+    list [format %.3f [dict get $fit ib]] [format %.4f [dict get $fit vl]]
+} -result {4.000 0.0500}
+
+test characterise-reversed {a sweep read in falling order fails rather than giving a wrong slope} -body {
+    lassign [fine_tanh 14.0 0.05 1] xs ys
+    model::characterise [lreverse $xs] [lreverse $ys] 1
+} -returnCodes error -result {the sweep does not rise}
+
+test slope-at-zero-known {the slope at zero of a cubic is exact} -body {
+    set xs {-0.04 -0.02 0 0.02 0.04}
+    set ys [lmap x $xs {expr {3.0 * $x + 50.0 * $x ** 3}}]
+    format %.6f [model::slope_at_zero $xs $ys]
+} -result 3.000000
+
+test slope-at-zero-uneven {uneven steps about zero fail} -body {
+    model::slope_at_zero {-0.05 -0.02 0 0.02 0.04} {0 0 0 0 0}
+} -returnCodes error -result {the sweep's steps about zero are not even}
+
+test saturation-missing {a curve that has not saturated inside the sweep fails} -body {
+    lassign [tanh_curve 14.0 0.4 0.0 0.0 1] xs ys
+    model::characterise $xs $ys 1
+} -returnCodes error -result {the curve does not saturate on its low side}
+
+test characterise-garbled {a value that is no number fails} -body {
+    lassign [fine_tanh 14.0 0.05 1] xs ys
+    model::characterise $xs [lreplace $ys 7 7 nan?] 1
+} -returnCodes error -result {'nan?' is not a number}
+
 test segments-split {a nested sweep splits into its runs} -body {
     set lines {" v-sweep i(vtie_out)"}
     foreach outer {1 2} {
