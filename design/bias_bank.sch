@@ -77,7 +77,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3400 730 0 0 {name=Mnand3 l=0.13u w=0.15u ng=1 m=
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 820 0 0 {name=Mnand4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Units are thick oxide so that the iref diode stays above 4 UT at ff and 70 C} -300 -400 0 0 0.3 0.3 {}
 T {Every switched leg keeps its own minimum-length switch because a long unit still leaks hot at VGS = 0} -300 -360 0 0 0.3 0.3 {}
-T {reference diode of 7.375 units, which puts f0 at 1.4 kHz with the 0.8/20 bump diode} -300 -200 0 0 0.4 0.4 {}
+T {reference diode of 7.625 units, which puts f0 at 1.4 kHz} -300 -200 0 0 0.4 0.4 {}
 T {Itau legs} 300 100 0 0 0.4 0.4 {}
 T {cascode bias} 1300 300 0 0 0.4 0.4 {}
 T {IQ legs} 300 940 0 0 0.4 0.4 {}
@@ -85,7 +85,7 @@ T {Gm1 legs} 300 1500 0 0 0.4 0.4 {}
 T {test legs} 300 2340 0 0 0.4 0.4 {}
 T {leg decode} 2200 -560 0 0 0.4 0.4 {}
 T {long unit, diode VDS over 10 UT hot, 0.52 nA at 27 C} -40 70 0 0 0.20 0.20 {}
-T {four in series, a quarter unit} 200 70 0 0 0.20 0.20 {}
+T {two in series, a half unit} 200 70 0 0 0.20 0.20 {}
 T {eight in series, an eighth unit} 440 70 0 0 0.20 0.20 {}
 T {Itau of 14.7 nA, sets f0} -40 350 0 0 0.20 0.20 {}
 T {Itau of 14.7 nA, sets f0} -40 630 0 0 0.20 0.20 {}
@@ -598,11 +598,11 @@ N 920 1250 920 970 {}
 N 920 1280 920 1250 {}
 N 920 1310 980 1310 {}
 N 920 970 1100 970 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mrefh[3:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mrefh[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mrefe[7:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=lref1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 260 -45 0 1 {name=lref2 sig_type=std_logic lab=iref,refh1,refh2,refh3}
-C {lab_pin.sym} 260 45 0 1 {name=lref3 sig_type=std_logic lab=refh1,refh2,refh3,vss}
+C {lab_pin.sym} 260 -45 0 1 {name=lref2 sig_type=std_logic lab=iref,refh1}
+C {lab_pin.sym} 260 45 0 1 {name=lref3 sig_type=std_logic lab=refh1,vss}
 C {lab_pin.sym} 440 0 0 0 {name=lref4 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 500 -45 0 1 {name=lref5 sig_type=std_logic lab=iref,refe1,refe2,refe3,refe4,refe5,refe6,refe7}
 C {lab_pin.sym} 500 45 0 1 {name=lref6 sig_type=std_logic lab=refe1,refe2,refe3,refe4,refe5,refe6,refe7,vss}

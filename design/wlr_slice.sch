@@ -21,7 +21,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=M3a l=2.5u w=5u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=M3b l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M4a l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M4b l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M5 l=20u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M5 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Gm4 runs one slice, Gm2 and Gm3 four, Gm1 one, two and four on separate legs, so every diode sits at one current density} -200 -560 0 0 0.3 0.3 {}
 T {input pair} -60 -480 0 0 0.4 0.4 {}
 T {two 10/2.5 fingers make W/L 8, weak inversion and area for flicker} -200 -52 0 0 0.16 0.16 {}
@@ -35,7 +35,7 @@ T {half the arm width sets VL} 380 150 0 0 0.16 0.16 {}
 T {half the arm width sets VL} 600 180 0 0 0.16 0.16 {}
 T {degeneration} 60 340 0 0 0.4 0.4 {}
 T {1/20 stays above 3.5 UT at ff 70 C} 60 310 0 0 0.16 0.16 {}
-T {0.8/20: more bump current holds gm flat over a wider swing, for the level window at ss_cold} 460 310 0 0 0.16 0.16 {}
+T {same density as M2a and M2b} 460 310 0 0 0.16 0.16 {}
 T {1/20 stays above 3.5 UT at ff 70 C} 880 310 0 0 0.16 0.16 {}
 C {lab_pin.sym} 140 100 0 1 {name=l1 sig_type=std_logic lab=srcp}
 C {lab_pin.sym} 940 100 0 0 {name=l2 sig_type=std_logic lab=srcn}

@@ -496,8 +496,7 @@ and the model's f0 shift at 50 mVrms with the transistors' (the level
 bench's three tones and its bandpass fit, with the model's own tones at
 1 mVrms as its small-signal reference). Each run takes about 1 minute 45 s
 on two to three cores. The figures below are from ``signoff sim`` of the
-bench at each corner on the tree committed with this section, with the
-0.8 µm bump diode:
+bench at each corner on the tree committed with this section:
 
 .. list-table::
    :header-rows: 1
@@ -514,59 +513,59 @@ bench at each corner on the tree committed with this section, with the
      - vn_in_a6_uv
      - dr_db
    * - tt
-     - 1377.1 Hz
-     - 1376.1 Hz
-     - +0.072 %
+     - 1368.6 Hz
+     - 1367.7 Hz
+     - +0.069 %
      - 3.67
-     - −3.10 %
-     - −2.27 %
-     - −0.83
-     - 220.4
+     - −3.24 %
+     - −2.67 %
+     - −0.58
+     - 215.2
      - 47.6
-     - 73.3
+     - 73.1
    * - ss_cold
-     - 1251.4 Hz
-     - 1250.4 Hz
-     - +0.085 %
+     - 1256.2 Hz
+     - 1255.3 Hz
+     - +0.070 %
      - 3.68
-     - −3.63 %
-     - −2.64 %
-     - −0.99
-     - 202.7
+     - −3.86 %
+     - −3.23 %
+     - −0.63
+     - 195.9
      - 44.3
-     - 73.2
+     - 72.9
    * - ff_hot
-     - 1542.5 Hz
-     - 1541.4 Hz
-     - +0.075 %
+     - 1518.4 Hz
+     - 1517.2 Hz
+     - +0.078 %
      - 3.63
-     - −2.51 %
-     - −1.71 %
-     - −0.80
-     - 252.0
+     - −2.58 %
+     - −1.94 %
+     - −0.65
+     - 247.3
      - 52.5
-     - 73.6
+     - 73.5
 
 The block runs on the extracted channel and VL from the slope at zero
 brought f0_err_pct from +2.35 to +2.46 % (the block runs of the core with
 the cells around it as schematics, tanh fitted over ±160 mV) to +0.07 %.
-The model's f0 shift at 50 mVrms runs 0.8 to 1.0 points beyond the
-transistors' (0.6 points before the bump diode grew to 0.8 µm), because the
-bump pair holds its transconductance flatter than a tanh of the same slope
-and then saturates more sharply (the fitted tanh's VL is 5 to 11 % above Ib
-over the slope at zero). At ss_cold that leaves model_level_shift 0.01 point
-inside its bound, so a model OTA shaped like the bump pair, rather than a
-tanh, is the next step for the model. The model's Q is
+The model's f0 shift at 50 mVrms runs 0.6 points beyond the transistors' at
+every corner, because the bump pair holds its transconductance flatter than
+a tanh of the same slope and then saturates more sharply (the fitted tanh's
+VL is 5 to 10 % above Ib over the slope at zero). With the 0.8 µm bump diode
+of Level window at ss_cold the gap grew to 0.8 to 1.0 points, so a model OTA
+shaped like the bump pair, rather than a tanh, is the next step for the
+model. The model's Q is
 3.6 to 3.7 against 4.1 to 4.2 for the transistors' fit, mainly because the
 model has no excess phase in the Gm2 and Gm3 loop, so its peak gain is 0.89.
-Its largest input, 203 to 252 mVrms, is above the thd bench's, because a
+Its largest input, 196 to 247 mVrms, is above the thd bench's, because a
 tanh has no rail. dr_db is 73 to 74 dB against the stretch bound of 54 dB.
 
 ``make model-sweep`` runs the same bench at the three corners with the block
 noise at every code and the THD levels in steps of 1.5 dB (19 to 20 levels).
 Its input-referred noise falls nearly as 1/A, and the finer THD steps move
-vin_max_mvrms by less than 1.5 %. From that run with the 0.5 µm bump diode,
-before the level window's change (not rerun since):
+vin_max_mvrms by less than 1.5 %. From that run, made before the Gm1 and
+test-leg sweeps were narrowed at ss_cold (not rerun since):
 
 .. list-table::
    :header-rows: 1
@@ -689,15 +688,16 @@ Planted fault of the model row
    lower −3 dB point.
 
    Once VL came from the slope at zero, the model's small-signal f0 followed
-   the slipped transistors too: with the 2 µm patch applied to a copy of the
-   tree, the model bench at tt gave f0_err_pct +0.10 % (model_f0 met), and
+   the slipped transistors too: with the patch applied to a copy of the
+   tree, the model bench at tt gave f0_err_pct +0.10 % (model_f0 met) and
    f0_shift_err_pp −1.86 (the model −2.62 %, the transistors −0.76 %), so
-   the fault now names model_level_shift. After the bump diode grew to
-   0.8 µm (Level window at ss_cold), a 2 µm diode made the Gm1 sweep need
-   the transient fallback at tt, which stops the bench rather than giving a
-   figure, so the slip is now 1.6 µm: f0_err_pct +0.09 %, f0_shift_err_pp
-   −1.51 (the model −2.76 %, the transistors −1.25 %) at tt, against −0.83
-   without it, and the transistors' f0 falls to 1287 Hz.
+   the fault now names model_level_shift. At ff_hot the bench stops under
+   the slip, because Gm4's curve no longer saturates inside its sweep, so the
+   faults check reads an error, and the fault is on the pending list as a
+   miss. A 1.2 µm diode stops at ff_hot the same way (−1.17 points at tt).
+   tests/faults/ota_half_limit.patch, which makes the model's OTA saturate
+   at half its Ib with the same slope at zero, is caught by the same row:
+   −12.16 points at tt and −8.59 at ff_hot, with model_f0 unchanged.
 
 Sweeps near the rails at ss_cold
    Swept to 40 mV inside the rails, Gm1's code-1 leg at ss_cold needed the
@@ -705,8 +705,9 @@ Sweeps near the rails at ss_cold
    at that point and left vout's current 0.09 nA apart on either side of it
    depending on the sweep's direction (swept from 0 outward, the same).
    The bench voids a block run with a transient fallback, so the model bench
-   failed at ss_cold. After the wider bump diode, Gm4's test leg did the
-   same at 190 mV above ground, with one point reading +0.97 nA in a curve
+   failed at ss_cold. With the wider bump diode that was tried for the level
+   window (Level window at ss_cold), Gm4's test leg did the same at 190 mV
+   above ground, with one point reading +0.97 nA in a curve
    saturated at −0.87 nA. The Gm1 legs and the test legs are now swept with
    their inputs 200 mV inside the rails, where the input pair's tail still
    has room and each leg has saturated.
@@ -1213,10 +1214,9 @@ with this section:
 
 The f0 criterion binds at every corner. The bracketing search of the bench
 itself gave 42.7, 38.3 and 50.8 mVrms, because it interpolates between
-levels closer to the crossing. The level_linear row (40 mVrms) was missed at
+levels closer to the crossing. The level_linear row (40 mVrms) is missed at
 ss_cold, where VL is smallest (137 mV against 151 mV at tt, from the model
-bench's slopes at zero). The table and doc/level_curves.png are of that
-circuit, before the wider bump diode of the next entry.
+bench's slopes at zero), and stays on the pending list (next entry).
 
 Level window at ss_cold
    Three attempts on copies of the schematic channel, each with f0 brought
@@ -1246,24 +1246,33 @@ Level window at ss_cold
         - 154.7 nW
         - four devices a slice redrawn
       * - Gm3 of six slices on a 42-unit leg with C2 of 15 pF, so that v1
-          swings two thirds as much
-        - 46.5 mVrms at ss_cold
-        - not run
-        - not run
-        - 5 pF of MIM and 14 bank units more
+          swings two thirds as much, IQ cut to 8.25 units to bring Q back
+        - 45.8 / 51.0 mVrms
+        - 48.64 µVrms
+        - 168.3 nW
+        - 5 pF of MIM, two slices and 14 bank units more
 
-   The wider bump diode passes more bump current, which holds gm flat over
-   a wider swing and lowers gm at zero a little, so f0 falls and the
+   The third change gives the most range, but Gm3's noise and current are
+   what it pays with, and 168 nW leaves nothing of the power budget for agc
+   mode. The wider bump diode passes more bump current, which holds gm flat
+   over a wider swing and lowers gm at zero a little, so f0 falls and the
    reference diode gives it back. THD improves with it (183.5 against
-   178.0 mVrms at tt, 169.2 against 162.2 at ss_cold). It is built: M5 is
-   0.8/20 µm in wlr_slice's schematic and layout, the reference diode's
-   series half unit is now four units in series (a quarter unit), and the
-   bank's chain block has 20 rows in place of 18. channel and filter_core
-   pass DRC and LVS (``signoff run signoff/channel.toml`` and
-   ``signoff/filter_core.toml``), and on the extracted channel the level
-   bench at ss_cold gives 43.3 mVrms (``signoff sim signoff/shrellow.toml
-   level --corner ss_cold``). The mismatch record of test mode predates the
-   change.
+   178.0 mVrms at tt, 169.2 against 162.2 at ss_cold).
+
+   The first change was built: M5 0.8/20 µm in wlr_slice's schematic and
+   layout, the reference diode's series half unit drawn as four units in
+   series, and the bank's chain block 20 rows high in place of 18. channel
+   and filter_core passed DRC and LVS, the level bench on the extracted
+   channel gave 43.3 mVrms at ss_cold, and the testmode bench at tt gave
+   code 144, −0.09 counts and +0.93 %. In the clean-clone CI run of commit
+   0b1bdc3, however, the nominal test-mode transient at ss_cold stopped with
+   "Timestep too small" at 3.896 ms, so three locked rows had no figure at
+   ss_cold, and model_level_shift came within 0.01 point of its bound there
+   (the model −3.63 %, the transistors −2.64 %). The change was taken back,
+   and level_linear stays on the pending list with these attempts. Building
+   it again needs the test-mode transient at ss_cold to run through, the
+   same numerical stop that the mismatch record already shows on one die
+   (Read-out per die), and a model OTA shaped like the bump pair.
 
 Supply rejection
    benches/supply.sp drives vdd with an ac source of 1 V, holds vcm and iref

@@ -25,7 +25,7 @@ set legs {
 
 # Series chains from a leg down to vss: name, units, drain
 set chains {
-    refh 4 iref
+    refh 2 iref
     refe 8 iref
     g1h 2 leg1
     g1e 8 leg1
@@ -78,7 +78,7 @@ set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd v
 
 set columns 4
 set rows 56
-set chain_rows 20
+set chain_rows 18
 set pitch 2.5
 
 # Parallel legs take point-symmetric pairs of slots in proportion to their

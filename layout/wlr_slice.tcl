@@ -9,7 +9,7 @@ set sizes {
     degenerate  {w 1   l 20}
     bump_upper  {w 5   l 2.5}
     bump_lower  {w 5   l 2.5}
-    bump_diode  {w 0.8 l 20}
+    bump_diode  {w 0.5 l 20}
 }
 dict for {device size} $sizes {
     dict with size {
