@@ -691,10 +691,11 @@ Planted fault of the model row
    the slipped transistors too: with the patch applied to a copy of the
    tree, the model bench at tt gave f0_err_pct +0.10 % (model_f0 met) and
    f0_shift_err_pp −1.86 (the model −2.62 %, the transistors −0.76 %), so
-   the fault now names model_level_shift. At ff_hot the bench stops under
-   the slip, because Gm4's curve no longer saturates inside its sweep, so the
-   faults check reads an error, and the fault is on the pending list as a
-   miss. A 1.2 µm diode stops at ff_hot the same way (−1.17 points at tt).
+   the fault now names model_level_shift. At ss_cold and ff_hot the bench
+   stops under the slip (model_loop's operating point needs the transient
+   fallback at ss_cold, and Gm4's curve no longer saturates inside its sweep
+   at ff_hot, in the clean-clone CI run of commit a78f7c6), so the faults
+   check reads an error, and the fault is on the pending list as a miss. A 1.2 µm diode stops at ff_hot the same way (−1.17 points at tt).
    tests/faults/ota_half_limit.patch, which makes the model's OTA saturate
    at half its Ib with the same slope at zero, is caught by the same row:
    −12.16 points at tt and −8.59 at ff_hot, with model_f0 unchanged.
@@ -1320,3 +1321,18 @@ Supply rejection
    500 Hz), 48 cascode devices, a new slice and core layout and a new
    mismatch record of test mode. That is not built, and the figure stands
    as stated in the datasheet.
+
+CI time
+   The clean-clone CI run of commit a78f7c6 took 1935 s on 8 cores, against
+   1159 s for commit 30b7deb and a plan of 20 minutes. The ac samples ran
+   from 0:18 to 5:17 after the start of signoff, and testmode, the longest
+   bench, from 5:17 to 22:32, about 17 minutes against 11 in the earlier
+   run. The level, model and supply benches ran beside it from 10:00 to
+   19:03. signoff counts a command bench as one run, while level and model
+   run three and two ngspice runs at once, so the cores were overloaded
+   while testmode ran. The faults then took 524 s, most of it the bump-diode
+   slip at ss_cold, where model_loop ran 8 minutes before the transient
+   fallback voided it. The levers not yet taken are the level bench's tones
+   one at a time (its runs then end after testmode unless it starts
+   earlier), fewer bracketing levels, and a planted fault on a short bench
+   in place of the model bench's.

@@ -294,9 +294,10 @@ The last column says whether that run has been made on the current design.
        at that level
      - level rows at every corner, ``make level-curves``; lvl_det rows in
        agc mode
-     - level rows: yes, CIREF: LEVELFIG; missed at ss_cold and on the
-       pending list (design notes, Level window at ss_cold); lvl_det not
-       built yet (agc mode)
+     - level rows: yes, the clean-clone CI run of commit a78f7c6: 42.7, 38.3 and 50.8 mVrms at
+       tt, ss_cold and ff_hot; missed at ss_cold and on the pending list
+       with three attempts (design notes, Level window at ss_cold); lvl_det
+       not built yet (agc mode)
    * - R4.3
      - vdd to vout at the peak is −27 dB at every corner, about 1.3 nA into
        C1 per volt of vdd, and nothing states it.
@@ -306,7 +307,8 @@ The last column says whether that run has been made on the current design.
        ride on vdd) and three attempts made; cascodes with a filtered bias
        that follows vdd are planned and not built
      - supply rows at every corner
-     - yes, CIREF: SUPPLYFIG; missed, on the pending list with its attempts
+     - yes, the clean-clone CI run of commit a78f7c6: −26.1, −26.7 and −25.7 dB at tt,
+       ss_cold and ff_hot; missed, on the pending list with its attempts
        (design notes, Supply rejection)
    * - R4.4
      - model_f0 moved to +2.35 to +2.46 % against ±3 %: the block runs took
@@ -317,7 +319,8 @@ The last column says whether that run has been made on the current design.
        from the slope at zero; the model's f0 shift at 50 mVrms compared with
        the transistors' (own row, within 1 point)
      - model_f0 and model_level_shift at every corner
-     - yes, CIREF: MODELFIG
+     - yes, the clean-clone CI run of commit a78f7c6: model_f0 +0.069 to +0.078 %,
+       model_level_shift −0.58 to −0.65 points
    * - R4.5
      - Code 1 to 6 under a 10 mVrms tone moves vout's average by 2.1 to
        3.6 mV, the even-order part of the detuning at that level.
@@ -325,8 +328,8 @@ The last column says whether that run has been made on the current design.
      - the datasheet states the shift of vout's average when the code
        changes under signal
      - the channel bench prints average_shift_mv; agc_attack in agc mode
-     - channel bench: yes, CIREF: SHIFTFIG; agc_attack not built yet (agc
-       mode)
+     - channel bench: yes, the clean-clone CI run of commit a78f7c6: 0.18 mV at tt under a
+       5 mV peak tone; agc_attack not built yet (agc mode)
    * - R4.6
      - f0 under mismatch is stated nowhere, while a bank integrator needs the
        spread from channel to channel.
@@ -334,7 +337,7 @@ The last column says whether that run has been made on the current design.
      - the datasheet states f0's mean and σ over the ac bench's 30 samples at
        every corner
      - ac bench samples, in the datasheet
-     - yes, CIREF
+     - yes, the clean-clone CI run of commit a78f7c6 (datasheet, f0 over mismatch)
    * - R4.7
      - ``make layout`` prints Magic DRC errors for filter_core and channel,
        all NBL.d, while the kit's KLayout deck passes, and nothing says why.
@@ -395,7 +398,9 @@ The last column says whether that run has been made on the current design.
        the transistors
      - clean-clone CI with agc mode landed, wall time and each bench's time
        stated
-     - level bench: yes, CIREF: CITIME; agc mode not built yet
+     - level bench: yes, the clean-clone CI run of commit a78f7c6 took
+       1935 s on 8 cores (spec 1341 s, faults 524 s), past the 20-minute
+       plan; agc mode not built yet
    * - R5.5
      - agc_ctrl counts its hold-off in ticks, which carry no f0, so the
        hold-off does not scale across a filter bank.

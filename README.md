@@ -45,11 +45,13 @@ source, the crossings, power, the test-mode read-out, typical curves and the
 layout.
 
 Every figure below is from the CI run of `make test` on a clean clone of
-commit 30b7deb (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
-spec/table.md and values.csv), which took 1159 s on 8 cores and ended SIGNOFF
-PASS for all three configurations. Every bench simulates the extracted
-channel (capacitance only): the filter core with the switches, the step
-reference, the comparator and the meter's power switch, all drawn. Each row
+commit a78f7c6 (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
+spec/table.md and values.csv), which took 1935 s on 8 cores, past the plan
+of 20 minutes (design notes, CI time). It ended SIGNOFF PASS for channel and
+filter_core and SIGNOFF OPEN for shrellow, whose misses are all on the
+pending list. Every bench simulates the extracted channel (capacitance
+only): the filter core with the switches, the step reference, the
+comparator and the meter's power switch, all drawn. Each row
 is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
 70 C) unless the limit names one corner.
 
@@ -70,18 +72,24 @@ is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
 | Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 199 to 605 mV | ota_dc |
 | Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.87 to 1.24 % | codes |
 | Stretch: noise at A = 6 | ≤ 50 µVrms | 50.1 µVrms at ff_hot, missed | noise |
-| Model f0 against the transistors (model) | ±3 % | +2.41 to +2.51 % | model |
-| Stretch: model dynamic range (model) | ≥ 54 dB | 73.3 to 74.2 dB | model |
+| Largest input at A = 1 with f0 within 2 % and gain within 1 dB (own row) | ≥ 40 mVrms | 38.3 (ss_cold, missed) to 50.8 mVrms, 42.7 at tt | level |
+| vdd to vout at f0, A = 1 (own row) | ≤ −40 dB | −26.7 to −25.7 dB, missed | supply |
+| Model f0 against the transistors (model) | ±3 % | +0.069 to +0.078 % | model |
+| Model f0 shift at 50 mVrms less the transistors' (own row) | ±1 point | −0.65 to −0.58 | model |
+| Stretch: model dynamic range (model) | ≥ 54 dB | 72.9 to 73.5 dB | model |
 | Meter bench failures (RTL with the model) | 0 | 0 | logic |
 | Unknown meter outputs after reset (RTL) | 0 | 0 | logic |
 | Routing violations of the meter (routed) | 0 | 0 | flow |
 | Worst meter slack, slow and fast Liberty, 5 % derate (routed) | ≥ 0 ns | +0.366 and +0.094 ns | flow |
 
 The model, logic and flow rows come from the same run. The model's block
-runs take the extracted core with the cells around it as schematics, which is
-why signoff labels the model rows "on the schematic". The one figure short of
-its bound is the stretch noise row, which gates nothing. The last line of
-`signoff run` is the verdict.
+runs take the extracted channel, but its trim comes from the trim's
+schematic, which is why signoff labels the model rows "on the schematic".
+Three rows are short of their bounds: the stretch noise row, which gates
+nothing, the linear input at ss_cold and the supply rejection, which are on
+the pending list with their attempts, as is the bump-diode fault, under
+which the model bench stops at ff_hot. The last line of `signoff run` is
+the verdict.
 
 The test read-out holds on the dice read so far. hyst_comp switches at
 ±1.1 mV on a 64 nA tail and its latch is held low while hold is high, and
@@ -124,6 +132,8 @@ make typical             # netlists, RTL, and one typical run of the whole chann
 make test                # unit tests, then signoff run, whole, and the pending list
 make testmode-mismatch   # testmode over 10 mismatch samples at tt, ff_hot and ss_cold
 make model-sweep         # the model bench with the noise at every code and a finer THD sweep, outside CI
+make level-curves        # the level bench at eight fixed levels at the three corners, outside CI
+make level-plot          # doc/level_curves.png from build/level_curves
 make crossings           # the specification's crossings, outside CI
 make layout-png          # doc/channel_layout.png and doc/filter_core_layout.png from the GDS
 make plots RUN=DIR       # the datasheet's plots from a finished signoff run in DIR
@@ -173,7 +183,8 @@ signoff/channel.toml judges the drawn channel: DRC and LVS clean, its
 capacitance-only extraction, its LEF abstract, and the row step_ref_kick
 (vstep − vcm in test mode, 15 to 25 mV) at the three corners. Every bench of
 signoff/shrellow.toml simulates the extracted channel. signoff/filter_core.toml
-still judges the core alone, whose extraction the model's block runs use.
+still judges the core alone, whose extraction the model's test-mode block
+run uses.
 
 ![channel layout](doc/channel_layout.png)
 
@@ -189,7 +200,7 @@ still judges the core alone, whose extraction the model's block runs use.
 | flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone, the block runs of the model bench (model_*.sp) and the meter's Icarus testbenches |
 | layout/ | one Magic Tcl script per drawn cell, and their shared procedures (common.tcl, tgate.tcl, rows.tcl) |
-| scripts/ | Tcl for the command benches (testmode, thd, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs and the datasheet plots, and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd, level, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs and the datasheet plots, and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations (shrellow, channel, filter_core), the locked limits and the pending list |
 | doc/ | datasheet with its plots (`make plots`, `make layout-png`), design review table and design notes |
