@@ -1336,3 +1336,11 @@ CI time
    one at a time (its runs then end after testmode unless it starts
    earlier), fewer bracketing levels, and a planted fault on a short bench
    in place of the model bench's.
+
+A unit test that times its runs
+   tests/test_spice.tcl's run-all-parallel checks that spice::run_all starts
+   its third run before its first (1 s) ends, with runs of a fake ngspice
+   that sleep. Run by hand while nine model benches loaded the machine, it
+   failed once, and it passed on the next run and in both CI runs, where the
+   unit tests run before any simulation. It stays as it is; a loaded machine
+   can fail it.
