@@ -64,12 +64,17 @@ noise v(sense_v1) vtie_out dec 20 100 10k
 setplot noise5
 wrdata model_noise_v1 onoise_spectrum
 
-* Gm2 from vout onto v1 at three voltages of v1, for its output conductance.
-* Gm4 senses vout through swap, so the current into vout is Gm4's curve with
-* the output conductances of vout on it.
-dc vtie_out $&lower $&limit 0.01 vtie_v1 -0.02 0.02 0.02
+* Gm2 from vout onto v1. Gm4 senses vout through swap, so the current into
+* vout is Gm4's curve with the output conductances of vout on it.
+dc vtie_out $&lower $&limit 0.01
 wrdata model_gm2 i(vtie_v1)
 wrdata model_gm4 i(vtie_out)
+
+* Gm2's output conductance from v1 at -20, 0 and +20 mV with vout at zero.
+* Only these three points of the two outer sweeps of a nested sweep were read,
+* and the nested sweep cost twice the points of both sweeps here.
+dc vtie_v1 -0.02 0.02 0.02
+wrdata model_go2 i(vtie_v1)
 
 * Gm3 from v1 onto vout
 dc vtie_v1 $&lower $&limit 0.01

@@ -22,7 +22,11 @@ va2 a2_pin 0 0
 va1 a1_pin 0 0
 va0 a0_pin 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0 + 20n} 0)
 vtest test_pin 0 pwl(0 0 {t_test} 0 {t_test + 20n} {vdd})
-vclk clk_pin 0 pulse(0 {vdd} {t_test - 17.5u} 50n 50n 4.95u 10u)
+* 5 ns clock edges, as a processor drives them. With 50 ns edges ngspice took
+* most of its time steps inside each edge, and the whole run took about 730 s
+* at tt against 570 s; 1 ns edges stopped the run at tt (timestep too small)
+* and at ss_cold (time reversal in the Icarus shim).
+vclk clk_pin 0 pulse(0 {vdd} {t_test - 17.5u} 5n 5n {5u - 5n} 10u)
 ra2 a2_pin a2 1k
 ra1 a1_pin a1 1k
 ra0 a0_pin a0 1k

@@ -418,13 +418,12 @@ proc model::blocks {folder header netlist sweep} {
     dict set result f0_transistor [spice::value [dict get $logs ac] f0_hz]
 
     # Each OTA's curve at zero output voltage, currents in nA, and the output
-    # conductance at zero input. The nested sweeps of Gm2 and of test mode
-    # give it from the outer sweep's -20, 0 and +20 mV, and each Gm1 leg from
-    # a sweep of vout of its own. Gm4's outer sweep is v1, which moves Gm3's
-    # current and no conductance.
+    # conductance at zero input. The nested sweeps of test mode give it from
+    # the outer sweep's -20, 0 and +20 mV, and Gm2 and each Gm1 leg from a
+    # sweep of their output of its own.
     set wiring {
         gm1_1 1 1 go_1 gm1_2 1 1 go_2 gm1_4 1 1 go_4 gm1_test 1 3 nested
-        gm2 1 3 nested gm3 -1 1 none gm4 -1 3 none gm4_test 1 3 nested
+        gm2 1 1 go2 gm3 -1 1 none gm4 -1 1 none gm4_test 1 3 nested
     }
     set outputs {-0.02 0.0 0.02}
     foreach {name sign count conductance} $wiring {
