@@ -1323,19 +1323,25 @@ Supply rejection
    as stated in the datasheet.
 
 CI time
-   The clean-clone CI run of commit a78f7c6 took 1935 s on 8 cores, against
-   1159 s for commit 30b7deb and a plan of 20 minutes. The ac samples ran
-   from 0:18 to 5:17 after the start of signoff, and testmode, the longest
-   bench, from 5:17 to 22:32, about 17 minutes against 11 in the earlier
-   run. The level, model and supply benches ran beside it from 10:00 to
-   19:03. signoff counts a command bench as one run, while level and model
-   run three and two ngspice runs at once, so the cores were overloaded
-   while testmode ran. The faults then took 524 s, most of it the bump-diode
-   slip at ss_cold, where model_loop ran 8 minutes before the transient
-   fallback voided it. The levers not yet taken are the level bench's tones
-   one at a time (its runs then end after testmode unless it starts
-   earlier), fewer bracketing levels, and a planted fault on a short bench
-   in place of the model bench's.
+   The clean-clone CI run of commit a78f7c6 took 1935 s on 8 cores against
+   a plan of 20 minutes, and the run of commit a91b02a took 1193 s (spec
+   862 s, faults 246 s). Three changes made the difference. Direct Newton
+   iterations (itl1 = 5000) failed at the channel's operating point in every
+   run and spent about 17 s of an ac run's 21 before dynamic gmin stepping
+   found it; ``noopiter`` in [spice] goes to gmin stepping at once, with f0
+   the same to six digits, so the 93 ac runs ended 72 s after the start of
+   signoff in place of 276 s and testmode started at 85 s. The test-mode
+   clock had 50 ns edges, inside which ngspice took most of the run's steps;
+   with 5 ns edges a run to 3 ms took 129 s against 155 s, and the whole
+   testmode bench 578, 595 and 513 s alone at tt, ss_cold and ff_hot, with
+   the same codes. 1 ns edges stopped the run at tt ("Timestep too small")
+   and at ss_cold (time reversal in the Icarus shim). Gm2's output
+   conductance came from a nested sweep of three whole sweeps of vout, of
+   which only the points at zero were read; a sweep of v1 alone gives it,
+   and the model bench at ss_cold took 137 s in place of about 270 s with
+   the same figures. Testmode still sets the end (85 to 853 s at ss_cold,
+   stretched from about 600 s by the level and model benches beside it),
+   and the bump-diode fault's model bench at ss_cold sets the faults' end.
 
 A unit test that times its runs
    tests/test_spice.tcl's run-all-parallel checks that spice::run_all starts

@@ -398,8 +398,8 @@ The last column says whether that run has been made on the current design.
        the transistors
      - clean-clone CI with agc mode landed, wall time and each bench's time
        stated
-     - level bench: yes, the clean-clone CI run of commit a78f7c6 took
-       1935 s on 8 cores (spec 1341 s, faults 524 s), past the 20-minute
+     - level bench: yes, the clean-clone CI run of commit a91b02a took
+       1193 s on 8 cores (spec 862 s, faults 246 s), inside the 20-minute
        plan; agc mode not built yet
    * - R5.5
      - agc_ctrl counts its hold-off in ticks, which carry no f0, so the

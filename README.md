@@ -45,8 +45,8 @@ source, the crossings, power, the test-mode read-out, typical curves and the
 layout.
 
 Every figure below is from the CI run of `make test` on a clean clone of
-commit a78f7c6 (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
-spec/table.md and values.csv), which took 1935 s on 8 cores, past the plan
+commit a91b02a (`signoff run signoff/shrellow.toml`, build/signoff/shrellow/
+spec/table.md and values.csv), which took 1193 s on 8 cores, inside the plan
 of 20 minutes (design notes, CI time). It ended SIGNOFF PASS for channel and
 filter_core and SIGNOFF OPEN for shrellow, whose misses are all on the
 pending list. Every bench simulates the extracted channel (capacitance
@@ -66,10 +66,10 @@ is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
 | Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.25 to 0.49 % | codes |
 | Q from the step response, A = 1 | 3.2 to 4.8 | 3.987 to 4.041 | ring |
 | Settling of vout after a supply ramp | ≤ 10 ms | 5.23 to 6.20 ms | powerup |
-| First test code after test entry | ≤ 6 ms | 2.62 to 3.11 ms | testmode |
+| First test code after test entry | ≤ 6 ms | 2.62 to 3.10 ms | testmode |
 | Code against vout's two-period time | ±2 counts | −0.37 to +0.12 counts | testmode |
 | f0 from the code against the bandpass f0 | ±3 % | +0.63 to +0.85 % | testmode |
-| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 199 to 605 mV | ota_dc |
+| Common-mode headroom of the A = 6 OTA (own row) | ≥ 50 mV | 199 to 603 mV | ota_dc |
 | Largest gain error against A over codes 1 to 6 (own row) | ≤ 2 % | 0.87 to 1.24 % | codes |
 | Stretch: noise at A = 6 | ≤ 50 µVrms | 50.1 µVrms at ff_hot, missed | noise |
 | Largest input at A = 1 with f0 within 2 % and gain within 1 dB (own row) | ≥ 40 mVrms | 38.3 (ss_cold, missed) to 50.8 mVrms, 42.7 at tt | level |
@@ -88,8 +88,8 @@ schematic, which is why signoff labels the model rows "on the schematic".
 Three rows are short of their bounds: the stretch noise row, which gates
 nothing, the linear input at ss_cold and the supply rejection, which are on
 the pending list with their attempts, as is the bump-diode fault, under
-which the model bench stops at ff_hot. The last line of `signoff run` is
-the verdict.
+which the model bench stops at ss_cold and ff_hot. The last line of
+`signoff run` is the verdict.
 
 The test read-out holds on the dice read so far. hyst_comp switches at
 ±1.1 mV on a 64 nA tail and its latch is held low while hold is high, and
