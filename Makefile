@@ -1,6 +1,6 @@
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power lag_trim
+CELLS := wlr_slice wlr_load bias_bank cap_pair swap in_mux hold_sw step_ref hyst_comp meter_power lag_trim word_mux logic_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := cap_pair wlr_slice wlr_load bias_bank
@@ -31,11 +31,15 @@ build/xschem/%.spice: design/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-rtl: build/rtl/f0_meter.vvp
+rtl: build/rtl/f0_meter.vvp build/rtl/agc_ctrl.vvp
 
 build/rtl/f0_meter.vvp: rtl/f0_meter.sv rtl/f0_meter_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/f0_meter_cosim.sv rtl/f0_meter.sv
+
+build/rtl/agc_ctrl.vvp: rtl/agc_ctrl.sv rtl/agc_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/agc_ctrl_cosim.sv rtl/agc_ctrl.sv
 
 MODEL := model/shrellow_model.sv model/ota.sv model/comparator.sv model/meter_power.sv rtl/f0_meter.sv
 

@@ -1350,3 +1350,27 @@ A unit test that times its runs
    failed once, and it passed on the next run and in both CI runs, where the
    unit tests run before any simulation. It stays as it is; a loaded machine
    can fail it.
+
+agc mode
+--------
+
+agc_ctrl's size
+   Synthesised by Yosys (``read_slang rtl/agc_ctrl.sv; synth -top
+   agc_ctrl; stat``), agc_ctrl takes 27 flops and 79 gates, against about
+   20 and 50 in the plan, and the kit's typical Liberty puts the leakage of
+   its cells mapped onto the kit's library at about 23 nW against the 16 nW
+   of its budget. Fourteen of the flops are synchronisers: two for the reset
+   release, six for a[2:0] (used only when two samples agree, so that a word
+   caught while its bits change never mutes the channel for a tick) and six
+   for hi, lo and done. The plan's count leaves them out. The figure is a sum
+   of cell leakage, not a routed power report, and agc_ctrl has not been
+   through the flow yet.
+
+The first step of the attack bench
+   The plan puts agc_attack's first step near 2.5 ms in a run of 4 ms or
+   less. The load of g from a[2:0] at the reset release counts as a step
+   and starts a hold-off of about 3τ (2.7 ms at tt), and hi then passes a
+   two-flop synchroniser, so in agc_ctrl's bench at a 2 kHz tick the first
+   step on a loud tone comes about 7.5 ms after the reset release (the load
+   at 1.5 ms, then about 6 ms a step). The attack bench must therefore run
+   longer than 4 ms, or start from a state in which the hold-off has run out.

@@ -1,4 +1,4 @@
-# Icarus benches of f0_meter: the reset test and the bench around the model
+# Icarus benches of f0_meter (the reset test and the bench around the model) and of agc_ctrl
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -15,6 +15,7 @@ file mkdir $work
 cd $root
 
 set meter rtl/f0_meter.sv
+set controller rtl/agc_ctrl.sv
 set model [lsort [glob -nocomplain model/*.sv]]
 if {[llength $model] == 0} {
     fail "model/ holds no model (shrellow_model)"
@@ -66,5 +67,29 @@ if {$listed != $failures} {
     fail "the bench counts $failures failures but lists $listed"
 }
 
+# agc_ctrl's own bench
+set text [run_bench agc agc_ctrl_tb [list benches/agc_ctrl_tb.sv $controller]]
+set agc_failures [figure $text failures agc.log]
+set agc_checks [figure $text checks agc.log]
+set agc_reset_unknowns [figure $text reset_unknowns agc.log]
+if {$agc_checks == 0} {
+    fail "the agc_ctrl bench made no check"
+}
+if {[figure $text reset_ticks agc.log] == 0} {
+    fail "the agc_ctrl bench checked no tick after reset"
+}
+foreach line [split $text \n] {
+    if {[string match "FAIL *" $line]} {
+        puts $line
+    }
+}
+set listed [regexp -all -line {^FAIL } $text]
+if {$listed != $agc_failures} {
+    fail "the agc_ctrl bench counts $agc_failures failures but lists $listed"
+}
+
 puts "failures = $failures"
 puts "reset_unknowns = $reset_unknowns"
+puts "agc_failures = $agc_failures"
+puts "agc_checks = $agc_checks"
+puts "agc_reset_unknowns = $agc_reset_unknowns"

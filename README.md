@@ -101,6 +101,16 @@ gives no code, which stays on the pending list. The crossings of every
 bench are in the datasheet, and the mismatch runs in doc/design_notes.rst
 and the datasheet.
 
+agc mode, in which the channel sets A itself between 1 and a[2:0] from
+its own output, is partly built. agc_ctrl (rtl/agc_ctrl.sv) passes its
+self-checking Icarus bench (421 checks, rows agc_logic_bench and
+agc_logic_reset). word_mux, which hands the bank's word from a[2:0] to
+agc_ctrl's code once agc_ctrl is ready, and logic_power, the switch of
+agc_ctrl's rail, are transistor-level cells with their own bench
+(benches/word_mux_cell.sp, six rows at every corner on their schematics).
+The level detectors are not in the channel yet, and shrellow has no agc,
+tick or g[2:0] port yet.
+
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
 
@@ -194,8 +204,8 @@ run uses.
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells (xschem), filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (channel and the meter), the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
-| rtl/ | f0_meter.sv and its d_cosim wrapper |
+| design/ | leaf cells (xschem), among them word_mux and logic_power of agc mode, filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (channel and the meter), the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
+| rtl/ | f0_meter.sv and agc_ctrl.sv with their d_cosim wrappers |
 | model/ | real-number SystemVerilog model of the channel, its Icarus testbench and its description |
 | flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone, the block runs of the model bench (model_*.sp) and the meter's Icarus testbenches |
