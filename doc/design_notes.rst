@@ -1374,3 +1374,91 @@ The first step of the attack bench
    step on a loud tone comes about 7.5 ms after the reset release (the load
    at 1.5 ms, then about 6 ms a step). The attack bench must therefore run
    longer than 4 ms, or start from a state in which the hold-off has run out.
+
+The level detectors
+   lvl_det holds two detector slices (vout and v1, each against a slow
+   follower of its own node's DC), a replica that sets the load units, the
+   hi and lo latches and the hold-off timer. Each arm of a slice races a lo
+   load of five units; its excess spills through an overflow device into a
+   hi load. The figures below come from runs of a copy of the cell's netlist
+   with one change at a time (not committed), a tone ramped by 0.5 dB a
+   period at 0.5, 1 or 2 f0, unless a bench is named.
+
+   1. The first cut had a bump pair in each slice and in the replica, two
+      devices in series from vdd to the tail, to widen the slices' range.
+      The bump's share of the tail moves with the corner, and the loads
+      come from the replica's arm current, so a resting arm no longer
+      matched the loads: with the arms held at 0.8 V by sources and the
+      loads removed in turn, a resting arm carried 3.3 load units at tt and
+      1.5 at ff_hot, and at ss_cold the latches were set before any tone.
+      Without the bump all of idet flows into the pr diode of eight units,
+      so a load unit is idet/8 and a resting arm carries 4.19 units (16.75
+      tail units on 4 nb units fed by 2 of pr's 8, shared by two arms) at
+      every corner: 4.16 at tt, 3.79 at ss_cold, 4.28 at ff_hot once item
+      2 was fixed. The thresholds now follow nUT, which is what the
+      channel's weak-inversion slices follow too.
+   2. The parking devices on pr and nb were thin-oxide 0.3/0.13 µm. At
+      ff_hot the one on nb leaked away much of the two units that feed nb,
+      and a resting arm carried 1.47 units: neither latch fired on a tone of
+      95 mV. They are thick-oxide 0.3/1 µm now, like the timer's restart
+      and parking devices, whose leak would stretch the hold-off when hot.
+   3. The overflow device's gate sat on vdd, so the lo node stopped about
+      0.45 V below vdd, inside the threshold of the thick-oxide OR input at
+      ss_cold: at 1.08 V neither latch fired. With the gate on pr the lo
+      node falls past the OR input's threshold first. Thin-oxide OR inputs
+      (0.5/1 µm) with the gate back on vdd set both latches at rest at
+      ss_cold.
+   4. The thresholds rise with the tone's frequency (R5.9), because each
+      node must be pulled about 0.7 V by the arm's excess current, a
+      fraction of a nA, while the peak is above the threshold. With a hi
+      load of 1.25 units vhi was 37.9, 42.5 and 50.8 mV at 0.5, 1 and
+      2 f0 at tt, and 57.0 mV at 2 f0 at ss_cold against the level bench's
+      54. Three attempts at ss_cold and 2 f0: twice the tail current (pr
+      diode of four units) with a 6/12 µm pair gave 53.6 mV but a ratio of
+      2.51 and 2.4 nA more; each input device split in two, one arm for lo
+      and one for hi with no overflow, gave ratios of 2.24 to 2.65, since
+      the half current slows both; a hi load of 1.125 units gave 56.9 mV.
+      The overflow device was 0.3/10 µm, about 10 fF on the lo node once it
+      conducts; at 0.3/1 µm vhi at 2 f0 at ss_cold is 50.7 mV with a ratio
+      of 2.65, and that is the cell as built.
+   5. The bench's first form drew the bank legs as behavioural current
+      sources switched by en; an ideal PTAT source into a diode unit with
+      unit copies and 10 pF on the gate line, as the bank draws them,
+      replaced them. The parked operating point at ss_cold did not converge
+      (gmin and source stepping failed, and the transient operating point
+      left the followers at 0 V); shunts of 1e15 Ω (1 fA a volt) let it
+      converge.
+   6. Runs still stopped with "Timestep too small" at the instant a latch
+      flipped: at ss_cold with the project's reltol of 1e-4 and at tt with
+      1e-3, at 2 µs and at 1 µs steps and with first-order integration. In
+      each latch the y pull-up was a one-unit starved pMOS in series with
+      the inverter's pMOS, and the node between them floated once x rose;
+      at ss_cold it stood 18 mV above vdd at the stop. With the one-unit
+      pMOS as the inverter's whole pull-up (gate on pr, drain on y) that
+      node is gone, and a set latch draws one unit (about 0.1 nA) until it
+      is cleared. Then ss_cold and ff_hot ran through at 1e-4, but tt spent
+      more than 8 minutes in small steps where the hi latch flips, so the
+      two lvl_det benches set reltol to 1e-3: the f0 bench then runs in
+      under 2 minutes a corner and gives vlo, vhi and the timer at tt as
+      14.297 mV, 40.201 mV and 2.931 ms against 14.311, 40.208 and 2.934
+      at 1e-4 on the netlist before the latch change, and at ss_cold
+      15.158, 40.197 and 3.198 against 15.159, 40.194 and 3.198 at 1e-4 on
+      this one.
+   7. The figures are the envelope at the first peak that set the latch, on
+      a ramp of 0.5 dB a period, so each threshold lies up to 0.5 dB below
+      its figure: the lowest vlo, 12.7 mV at 0.5 f0, is 12.0 to 12.7 mV.
+      The v1 slice, drawn as the vout slice, reads higher: at ss_cold its
+      vlo at 0.5 f0 is 16.0 mV and its ratio 2.37, and its runs at f0
+      stopped at ss_cold and ff_hot where a latch flips, even at reltol
+      1e-3, and the power run with a soft tone, where a latch flips every
+      period, stopped at ff_hot. So CI runs only benches/lvl_det_f0.sp
+      (vout at f0 and the timer), and the tone bench, with the power run,
+      stays on the pending list; the
+      cause of v1's higher vlo is not found yet.
+   8. After en rises, pr settles in about 5 ms at ss_cold and nb in about
+      17 ms, because pr and nb carry the gates of every long load and tail
+      device and are fed by fractions of a nA. The benches wait 24 ms
+      before they clear the latches. The detectors are therefore valid
+      about 20 ms after agc rises at ss_cold; what the loop does with the
+      latches in that time is not shown yet, since the attack bench is not
+      built.

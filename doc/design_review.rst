@@ -213,7 +213,10 @@ The last column says whether that run has been made on the current design.
        reads on tick.
      - agc_power row from a transistor transient with a soft tone between
        the thresholds and with a loud one
-     - not built yet (agc mode)
+     - partly: lvl_det keeps its slow nodes inside and holds each detection
+       in a latch; the power runs (benches/lvl_det_cell.sp with a soft tone
+       that sets lo every period, and the agc_power row of the whole
+       channel) are not in CI yet
    * - R3.3
      - A skirt tone just below vlo at A = 1 steps up and its settling
        overshoots by 12 to 17 %, so a sample with vhi/vlo under about 2.35
@@ -231,7 +234,10 @@ The last column says whether that run has been made on the current design.
      - serious
      - g is loaded from a[2:0] when the loop is enabled and when test falls.
      - agc_attack from A = 6, about 10 ms at every corner; CI time stated
-     - not built yet (agc mode)
+     - partly: agc_ctrl's bench (benches/agc_ctrl_tb.sv, row
+       agc_logic_bench) checks the load of a[2:0] at every power-up of its
+       rail, which logic_power gives when agc rises and when test falls;
+       agc_attack is not built yet
    * - R3.5
      - As a filter-bank tile at 350 Hz two periods are 571 clk cycles against
        the 560-cycle time-out, so every die reads 1023; at 6 kHz one count is
@@ -366,7 +372,11 @@ The last column says whether that run has been made on the current design.
        OR-ed; rows on the ratio and on vlo
      - lvl_det bench on the extracted channel at codes 1 and 6, 30 samples
        at every corner; an Icarus skirt-tone case with the worst sample
-     - not built yet (agc mode)
+     - partly: each slice is referred to a follower of its own node's DC
+       and both half-waves are OR-ed; the cell alone meets the ratio and vlo
+       rows with a tone at f0 at every corner without mismatch
+       (benches/lvl_det_f0.sp, clean-clone CI run of commit CICOMMIT); the
+       bench on the extracted channel over 30 samples is not built yet
    * - R5.2
      - A = 1, a steady 700 Hz tone of about 80 mVrms: vout sits below vlo
        while v1 reaches vhi after a step to A = 2, so the gain pumps by 6 dB
@@ -415,7 +425,9 @@ The last column says whether that run has been made on the current design.
      - minor
      - detectors 8 nW or less, agc_ctrl 16 nW or less, total 175 nW or less
      - agc_power row
-     - not built yet (agc mode)
+     - not yet: agc_ctrl's cells leak about 23 nW at the typical Liberty
+       against its 16 nW (design notes, agc_ctrl's size); the detectors'
+       power run and the agc_power row are not in CI yet
    * - R5.7
      - word_mux follows g as soon as agc rises, while agc_ctrl's isolated
        outputs read 0 until its first load, so Gm1 is off for 1.5 to 6 ms,
@@ -424,7 +436,11 @@ The last column says whether that run has been made on the current design.
      - word_mux takes g only after a ready bit from agc_ctrl
      - Icarus and logic cases of agc raised under a tone, at tick 0.5 kHz and
        with tick stopped
-     - not built yet (agc mode)
+     - partly: word_mux passes a[2:0] until ready rises and never dips the
+       word while it changes over (rows agc_word_table, agc_word_changeover
+       and agc_word_system at every corner, benches/word_mux_cell.sp,
+       clean-clone CI run of commit CICOMMIT); the Icarus loop cases are not
+       built yet
    * - R5.8
      - The starved latches power up in either state, so the first tick after
        the load can step g down.
@@ -440,7 +456,12 @@ The last column says whether that run has been made on the current design.
      - minor
      - vhi and vlo measured with tones at 0.5, 1 and 2·f0
      - the lvl_det bench with tones
-     - not built yet (agc mode)
+     - partly: on the cell alone, benches/lvl_det_f0.sp ramps a tone at
+       f0 in CI (clean-clone CI run of commit CICOMMIT), and
+       benches/lvl_det_cell.sp ramps 0.5 and 2 f0 on vout and 0.5, 1 and
+       2 f0 on v1 outside CI, where two runs stop and v1's ratio at 0.5 f0
+       at ss_cold is 2.37 (signoff/pending; design notes, The level
+       detectors); from vin on the extracted channel not built yet
 
 R2.1 comes from a second reading of the plan against the requirements, and
 R2.2 to R2.9 from the second review after the first circuit ran, also done

@@ -108,8 +108,19 @@ agc_logic_reset). word_mux, which hands the bank's word from a[2:0] to
 agc_ctrl's code once agc_ctrl is ready, and logic_power, the switch of
 agc_ctrl's rail, are transistor-level cells with their own bench
 (benches/word_mux_cell.sp, six rows at every corner on their schematics).
-The level detectors are not in the channel yet, and shrellow has no agc,
-tick or g[2:0] port yet.
+lvl_det, the level detectors on vout and v1 with their hi and lo latches
+and the hold-off timer, is a transistor-level cell judged on its schematic
+with its bank legs drawn as the bank's units. benches/lvl_det_f0.sp ramps
+a tone at f0 on vout through both thresholds and runs the timer once; its
+rows (lvl_det_*) hold the ratio vhi/vlo at 2.5 or more, vlo at 12 mV or
+more, vhi under the level bench's 2 % point at each corner and no latch
+set at rest. benches/lvl_det_cell.sp ramps the other tones (0.5 and 2 f0
+on vout, 0.5, 1 and 2 f0 on v1) and measures the cell's power with a soft
+tone; it is not in CI yet, because runs stop where a latch flips and v1
+misses the ratio at ss_cold (signoff/pending). The detectors are not in the
+channel yet (the channel has no v1 pin and the bank no detector or timer
+legs), their thresholds over mismatch samples are not run, and shrellow
+has no agc, tick or g[2:0] port yet.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
@@ -204,7 +215,7 @@ run uses.
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells (xschem), among them word_mux and logic_power of agc mode, filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (channel and the meter), the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
+| design/ | leaf cells (xschem), among them word_mux, logic_power and lvl_det of agc mode, filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (channel and the meter), the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice) |
 | rtl/ | f0_meter.sv and agc_ctrl.sv with their d_cosim wrappers |
 | model/ | real-number SystemVerilog model of the channel, its Icarus testbench and its description |
 | flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
