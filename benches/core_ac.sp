@@ -18,7 +18,7 @@ va1 a1 0 0
 va0 a0 0 {vdd}
 vtest test 0 0
 
-xcore g1in vcm vcm vout vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_core
+xcore g1in vcm vcm vout vout v1 iref a0 a1 a2 test icmp istep irst 0 vdd vdd vdd 0 filter_core
 
 * next stage
 xload vout 0 cap_cmim w=25.8u l=25.8u

@@ -19,9 +19,9 @@ vin vin vcm 0
 
 * vout and v1 held about vcm, driven in turn, v1 inside the channel
 vtie_out vout vcm dc 0 ac 1
-vtie_v1 xchan.v1 vcm dc 0 ac 0
+vtie_v1 v1 vcm dc 0 ac 0
 
-xchan vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm vdd 0 channel
+xchan vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm v1 0 vdd vdd vdd 0 channel
 xmeter clk_m rst_n cmp_m sdo_m valid_m hold_m vddm 0 meter_logic
 
 * next stage, on a node of its own

@@ -18,15 +18,15 @@ va0 a0 0 {vdd}
 vtest test 0 0
 vclk clk 0 0
 
-* input and vout held about vcm, and v1 inside the channel
+* input and vout held about vcm, and v1
 vin vin vcm dc 0 ac 1
 vtie_out vout vcm dc 0 ac 0
-vtie_v1 xchan.v1 vcm 0
+vtie_v1 v1 vcm 0
 
 * current of the held output as a voltage, for .noise
 hout sense_out 0 vtie_out 1
 
-xchan vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm vdd 0 channel
+xchan vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm v1 0 vdd vdd vdd 0 channel
 xmeter clk_m rst_n cmp_m sdo_m valid_m hold_m vddm 0 meter_logic
 
 * Direct Newton iterations fail at this operating point, and skipping them

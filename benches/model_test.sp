@@ -26,7 +26,7 @@ vicmp icmp 0 {vdd/2 - 0.3}
 vistep istep 0 {vdd/2 - 0.3}
 virst irst 0 {vdd - 0.45}
 
-xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd 0 filter_core
+xcore g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst 0 vdd vdd vdd 0 filter_core
 
 * Test mode runs on the core rather than on the channel. The channel's
 * operating point in test mode failed dynamic gmin, true gmin and source

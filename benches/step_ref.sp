@@ -30,7 +30,7 @@ rhold hold_pin hold_m 1k
 rsdo sdo_pin sdo_m 1k
 rvalid valid_pin valid_m 1k
 
-xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm vdd 0 channel
+xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid clk_m rst_n cmp_m hold_m sdo_m valid_m vddm v1 0 vdd vdd vdd 0 channel
 
 * next stages: the meter's rail and inputs, the 1 pF on vout
 cmeter vddm 0 1p

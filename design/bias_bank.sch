@@ -618,3 +618,46 @@ N 500 -30 500 -45 {}
 N 500 30 500 45 {}
 N 500 0 530 0 {}
 N 530 0 530 60 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=Mdet[1:0] l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3550 0 0 {name=Sdet l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {iopin.sym} 1100 3490 0 0 {name=p19 lab=idet}
+T {level detector tails, agc mode only} -40 3710 0 0 0.20 0.20 {}
+C {lab_pin.sym} -40 3640 0 0 {name=l94 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -100 3700 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 3550 0 0 {name=l96 sig_type=std_logic lab=den}
+C {lab_pin.sym} 880 3550 0 1 {name=l97 sig_type=std_logic lab=vss}
+N -100 3700 20 3700 {}
+N -20 3640 -40 3640 {}
+N 20 3580 820 3580 {}
+N 20 3610 20 3580 {}
+N 20 3640 50 3640 {}
+N 20 3670 20 3700 {}
+N 20 3700 50 3700 {}
+N 50 3640 50 3700 {}
+N 780 3550 760 3550 {}
+N 820 3490 1100 3490 {}
+N 820 3520 820 3490 {}
+N 820 3550 880 3550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3920 0 0 {name=Mtim l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3830 0 0 {name=Stim l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {iopin.sym} 1100 3770 0 0 {name=p20 lab=itimer}
+T {hold-off timer, agc mode only} -40 3990 0 0 0.20 0.20 {}
+C {lab_pin.sym} -40 3920 0 0 {name=l98 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -100 3980 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 3830 0 0 {name=l100 sig_type=std_logic lab=den}
+C {lab_pin.sym} 880 3830 0 1 {name=l101 sig_type=std_logic lab=vss}
+N -100 3980 20 3980 {}
+N -20 3920 -40 3920 {}
+N 20 3860 820 3860 {}
+N 20 3890 20 3860 {}
+N 20 3920 50 3920 {}
+N 20 3950 20 3980 {}
+N 20 3980 50 3980 {}
+N 50 3920 50 3980 {}
+N 780 3830 760 3830 {}
+N 820 3770 1100 3770 {}
+N 820 3800 820 3770 {}
+N 820 3830 880 3830 {}
+C {ipin.sym} 2150 -460 0 0 {name=p21 lab=den}
+C {lab_pin.sym} 2200 -460 0 1 {name=l102 sig_type=std_logic lab=den}
+N 2150 -460 2200 -460 {}

@@ -1,9 +1,9 @@
 * Shrellow filter core: the four OTAs, the bank and the capacitor pair
 
-.subckt filter_core g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst vdd vss
+.subckt filter_core g1in vcm g4p g4n vout v1 iref a0 a1 a2 test icmp istep irst den idet itimer vdd vss
 
 * bias
-xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss bias_bank
+xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss idet itimer den bias_bank
 
 * Gm1, one, two and four slices on the word's legs
 xgm1_s1 g1in vcm arm1p arm1n t1a vdd vss wlr_slice
