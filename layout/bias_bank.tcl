@@ -7,7 +7,8 @@ set unit_type sg13_hv_nmos
 set unit_w 1
 set unit_l 20
 
-# Legs of parallel units: name, units, drain
+# Legs of parallel units: name, units, drain. In agc mode det gives the
+# level detectors' pr diode two units and tim the hold-off timer one.
 set legs {
     ref   7  iref
     bias  8  vcp
@@ -18,6 +19,8 @@ set legs {
     q     8  legq
     qt    2  legqt
     rst   8  legrst
+    det   2  legdet
+    tim   1  legtim
     step  8  legstep
     three 28 t3
     two   28 t2
@@ -34,7 +37,9 @@ set chains {
     qe  8 legq
 }
 
-# Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source
+# Switches, logic and the cascode bias branch: name, type, w, l, drain, gate, source.
+# Sdet and Stim are minimum-length thick-oxide switches like the other legs'
+# and leak only pA hot while den is low.
 set periphery {
     S1      sg13_hv_nmos 0.3  0.45 t1a     en1     leg1
     S2      sg13_hv_nmos 0.3  0.45 t1b     en2     leg2
@@ -44,6 +49,8 @@ set periphery {
     Scmp    sg13_hv_nmos 0.3  0.45 icmp    testbuf legcmp
     Sstep   sg13_hv_nmos 0.3  0.45 istep   testbuf legstep
     Srst    sg13_hv_nmos 0.3  0.45 irst    testbuf legrst
+    Sdet    sg13_hv_nmos 0.3  0.45 idet    den     legdet
+    Stim    sg13_hv_nmos 0.3  0.45 itimer  den     legtim
     in_a0   sg13_lv_nmos 0.15 0.13 a0b     a0      vss
     in_a1   sg13_lv_nmos 0.15 0.13 a1b     a1      vss
     in_a2   sg13_lv_nmos 0.15 0.13 a2b     a2      vss
@@ -74,7 +81,7 @@ set periphery {
     Mpd     sg13_lv_pmos 1    2    vcn     vcp     pcopy
 }
 
-set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd vss}
+set ports {iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst den idet itimer vcn vcp vdd vss}
 
 set columns 4
 set rows 56
@@ -190,7 +197,7 @@ foreach {first second} $odd {
 }
 
 # Columns
-set order {iref vss vcp legcmp leg1 leg2 leg4 legq legqt legrst legstep t3 t2}
+set order {iref vss vcp legcmp leg1 leg2 leg4 legq legqt legrst legdet legtim legstep t3 t2}
 set unit_width [mos_width $unit_type $unit_w $unit_l]
 set base 32.0
 proc unit_y {row} {
@@ -292,8 +299,8 @@ set array_right $x
 set blocked {}
 
 # Channel, array nets at the top
-set channel_nets [concat [lrange $order 0 end] {t1a t1b t1c t4 icmp istep irst en1 en2 en4 testb testbuf
-    a0 a1 a2 test a0b a1b a2b nor_a0 nor_a1 nand vcn pbottom pcopy nbottom vdd}]
+set channel_nets [concat [lrange $order 0 end] {t1a t1b t1c t4 icmp istep irst idet itimer en1 en2 en4 testb testbuf
+    a0 a1 a2 test den a0b a1b a2b nor_a0 nor_a1 nand vcn pbottom pcopy nbottom vdd}]
 set channel_top [expr {[unit_y -1] - 2.6}]
 set at 0
 foreach net $channel_nets {
@@ -347,11 +354,12 @@ proc periphery_row {entries row} {
         set kind [expr {[string match *pmos $type] ? "p" : "n"}]
         if {$kind ne $kind_now} {
             if {$kind_now ne ""} {
-                lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser]
+                lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser $reach]
                 set x [expr {$x + 3.0}]
             }
             set kind_now $kind
             set segment_start $x
+            set reach 0.7
             set tie_riser [expr {$x + 0.5}]
             set tie_net [expr {$kind eq "p" ? "vdd" : "vss"}]
             while {![clear [list [list $tie_riser [expr {$level($tie_net) + 0.2}]]]]} {
@@ -380,6 +388,7 @@ proc periphery_row {entries row} {
         }
 
         mos $name $type $w $l $cx $row {*}$options
+        set reach [expr {max($reach, [lindex $mos_at($name) 4] / 2.0)}]
         foreach {side net riser} [list left $drain [lindex $risers 0] right $source [lindex $risers 2]] {
             set strip [strip $name $side]
             set inner [expr {$side eq "left" ? $strip + 0.08 : $strip - 0.08}]
@@ -395,7 +404,7 @@ proc periphery_row {entries row} {
         rise $gate_net $cx [expr {$top + 0.35}]
         set x [expr {$x + $width + 2.0}]
     }
-    lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser]
+    lappend segments [list $kind_now $segment_start [expr {$x - 1.0}] $tie_riser $reach]
     return $segments
 }
 
@@ -417,7 +426,7 @@ set right $array_right
 foreach {row segments} $rows_drawn {
     set tie_y [expr {$row - 2.2}]
     foreach segment $segments {
-        lassign $segment kind x0 x1 riser
+        lassign $segment kind x0 x1 riser reach
         set tie [expr {$kind eq "p" ? "ntap" : "ptap"}]
         set net [expr {$kind eq "p" ? "vdd" : "vss"}]
         rect $tie $x0 [expr {$tie_y - 0.22}] $x1 [expr {$tie_y + 0.22}]
@@ -425,8 +434,12 @@ foreach {row segments} $rows_drawn {
         rect m1 $x0 [expr {$tie_y - 0.2}] $x1 [expr {$tie_y + 0.2}]
         stack m1 m3 [expr {$riser - 0.15}] [expr {$tie_y - 0.15}] [expr {$riser + 0.15}] [expr {$tie_y + 0.15}]
         rise $net $riser $tie_y
+
+        # The well covers the tallest device's own well. Where a 1 µm pMOS
+        # stood 0.11 µm above it, Magic wrote nBuLay over each such step, and
+        # two steps 2.0 µm apart counted as NBL.d.
         if {$kind eq "p"} {
-            rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$row + 0.7}]
+            rect nwell [expr {$x0 - 0.6}] [expr {$tie_y - 0.8}] [expr {$x1 + 0.6}] [expr {$row + $reach}]
         }
         set right [expr {max($right, $x1 + 1.0)}]
     }

@@ -29,10 +29,11 @@ set nets {
 set spines {vout v1 vcm g1in g4p g4n vin vstep hold cmp vdd vss istep irst test
             clk clk_m cmp_m rst_n sdo_m valid_m hold_m vddm sdo sdo_valid}
 set top_pins {vin vout vcm}
+set right_pins {v1}
 set bottom_pins {test clk clk_m cmp_m rst_n sdo_m valid_m hold_m vddm sdo sdo_valid vdd vss}
 set core_nets {vdd vss vcm g1in g4p g4n vout v1}
 set word_nets {test istep irst}
-set left_pins {iref a0 a1 a2}
+set left_pins {iref a0 a1 a2 den idet itimer}
 
 proc lane {cell key} {
     global lanes
@@ -320,7 +321,18 @@ foreach net $spines {
     }
 }
 
-# Word and reference pins at the left edge
+# v1 leaves at the right edge, level with its run from the core. A pin at
+# the top took its spine 184 µm up beside vout's and added 39 fF to the
+# integrator node, 19 fF of it to vout.
+set edge [expr {$spine([lindex $spines end]) + 0.2}]
+foreach net $right_pins {
+    lassign [core_rect $net] - y0 - y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    hwire m4 $y $spine($net) [expr {$edge - 0.2}]
+    pin $net m4 [expr {$edge - 1.2}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+}
+
+# Word, reference and detector pins at the left edge
 foreach net $left_pins {
     lassign [core_rect $net] x0 y0 x1 y1
     pin $net m4 $left $y0 $x1 $y1

@@ -16,7 +16,7 @@ set stacks {
     gm4 {t4}                          g4p  g4n  vout 2
 }
 set channel_nets {vdd vss vcn vcp t1a t1b t1c t2 t3 t4 vcm g1in g4p g4n}
-set word_ports {iref a0 a1 a2 test icmp istep irst}
+set word_ports {iref a0 a1 a2 test icmp istep irst den idet itimer}
 
 proc lane {cell net} {
     global lanes
@@ -185,7 +185,7 @@ foreach net $channel_nets {
     }
 }
 
-# Word, test and enable ports
+# Word, test, enable and detector ports
 foreach net $word_ports {
     set y [bank_y $net]
     set rect [list 0 [expr {$y - 0.15}] [expr {$bank_x + 0.6}] [expr {$y + 0.15}]]
