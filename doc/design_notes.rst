@@ -920,7 +920,8 @@ N-well spacing
 
 Magic's count of NBL.d
    ``make layout`` prints "Magic DRC errors 2" for filter_core and 4 for
-   channel (the first at 95.09, 5.5 µm and at 92.89, 58.9 µm). All are
+   channel (the first at 102.25, 5.5 µm and at 100.05, 58.9 µm since the
+   bank took the detector legs). All are
    NBL.d. The kit's Magic output rule writes nBuLay over every n-well that
    holds an n-tap (a scratch cell of one tapped well showed it), so each of
    bias_bank's tapped well segments carries its own nBuLay. The segments of
@@ -929,6 +930,22 @@ Magic's count of NBL.d
    runs, applies NBL.d between different nets only and passes. Merging the
    segments' wells would clear Magic's count too, and is left for the next
    redraw of the bank.
+
+The bank's detector legs
+   The detector legs (two units to idet, one to itimer, each through a
+   switch on den) fill 185 of the bank's 188 slots. With their switches in
+   the periphery row, the 1/2 µm pMOS devices Mpt and Mpd moved to 2.0 µm
+   apart, and Magic's count rose by two in filter_core and channel. The
+   row's n-well stopped 0.7 µm above the row's centre while those devices
+   carry their own well to 0.81 µm, and Magic wrote nBuLay over each 0.11 µm
+   step. Every pMOS row's well now reaches over its tallest device's well,
+   which brought the counts back to 2 and 4. v1 leaves the channel on its
+   right edge, level with its run from the core, and adds 1.4 fF to the
+   node (194.2 to 195.5 fF of wiring in the extraction). A pin on the top
+   edge ran v1's spine 184 µm up beside vout's and added 38.6 fF, half of
+   it to vout. An ac run at tt of the channel alone gave f0, Q and gain of
+   1367.57 Hz, 4.0562 and 1.00449 against 1367.69 Hz, 4.0563 and 1.00451
+   before the legs.
 
 Open top plate of the reset capacitor
    A 0.42 µm TopVia1 area in meter_power got no cut from Magic, which needs
@@ -1462,3 +1479,60 @@ The level detectors
       about 20 ms after agc rises at ss_cold; what the loop does with the
       latches in that time is not shown yet, since the attack bench is not
       built.
+
+agc mode in the channel
+   shrellow now holds word_mux, the channel, lvl_det on vout and v1,
+   logic_power and agc_ctrl, co-simulated through d_cosim
+   (design/agc_logic.spice). Benches that keep agc low include
+   design/agc_logic_off.spice, in which the controller's rail and outputs
+   stay off. The detectors load the channel: an ac run at tt on the
+   extracted channel (signoff sim of the ac bench, no mismatch) gives
+   f0 = 1358.0 Hz, Q = 4.044 and a gain of 1.0029, against f0 = 1367.7 Hz
+   without them in the clean-clone CI run of commit a91b02a.
+
+   benches/agc.sp raises agc at 0.1 ms with a = 6 and tick at 2 kHz, plays
+   3 mVrms at f0 (vout about 25 mV peak, between vlo and vhi) and steps to
+   60 mVrms at 25 ms. agc_ctrl loads g at 1.25 ms and its clear falls at
+   1.75 ms. The soft window runs from there to the loud step. Runs of the
+   bench on the extracted channel (signoff sim, this tree) gave:
+
+   ========  ========  =========  ===========  ===========  =========
+   Corner    hi soft   steps      first step   supply soft  run time
+   ========  ========  =========  ===========  ===========  =========
+   tt        0         0          1.75 ms      212.6 nW     8.3 min
+   ss_cold   1         5 (to 1)   not tested   82.6 nW      10.9 min
+   ff_hot    0         0          1.75 ms      360.3 nW     7.6 min
+   ========  ========  =========  ===========  ===========  =========
+
+   Three failures show up, all in lvl_det.
+
+   1. The detectors are slow to start. After en rises, pr settles in about
+      3 ms at tt, but nb is still rising at 13 ms (0.375 V, from a schematic
+      run with the cell's supply split off), because nb carries the gates
+      of every tail unit, about 40 devices of 80 µm², from 0.25 nA. lo
+      first fires at 13.4 ms at tt. The hold-off that follows the load of
+      g ends at 10.0 ms at tt, stretched from 2.9 ms because the timer is
+      starved by the same settling bias. The latches fired once at 0.26 ms
+      and were cleared by the load. With agc high from the start the
+      operating point does not converge (gmin and source stepping fail,
+      on the cell alone as well), so the bench starts with agc low and
+      waits for the bias.
+   2. At ss_cold the hi latch set during the soft phase and the loop
+      stepped g from 6 to 1 before the loud tone came. No waveform of that
+      run was kept. The likely cause is the latch's x node, which is held
+      down only by a unit gated by nb, so a leak can set the latch while nb
+      is low. A bias-ready stage that holds the latches clear and done low
+      until nb has settled is the planned fix.
+   3. The latches draw far more than the cell's budget of 8 nW. With the
+      supplies split (schematic, tt), lvl_det draws 2 to 4 nW while the
+      bias settles, 87 to 149 nW with the soft tone and 2.9 µW with the
+      loud one. Each latch's OR inputs (0.5/0.5 µm pMOS, sources on vdd)
+      fight the clear device for as long as an arm node stays low while
+      agc_ctrl holds clear for a tick. That is the crowbar that review row
+      R3.2 warns of, moved from the std cells into the latch. A starved
+      source on the OR inputs limits it to a few units.
+
+   The agc rows that these failures miss are on the pending list with
+   their figures. agc_ctrl's own power (28.2 nW at the typical Liberty with
+   tick at 2 kHz and an activity of 0.5 on the other inputs,
+   scripts/agc_power.tcl) is added to the supply of the transistor run.
