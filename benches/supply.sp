@@ -2,7 +2,6 @@ Shrellow supply to output at f0 and at 100 Hz, codes 1 and 6
 
 .include ../design/shrellow.spice
 .include ../design/meter_logic_off.spice
-.include ../design/agc_logic_off.spice
 
 * ripple = 0 gives the audio response, ripple = 1 the supply's
 .param code=1 ripple=0
@@ -28,19 +27,15 @@ rin vin_src vin 10k
 va2 a2_pin 0 dc {bit2 * vdd} ac {bit2 * ripple}
 va1 a1_pin 0 dc {bit1 * vdd} ac {bit1 * ripple}
 va0 a0_pin 0 dc {bit0 * vdd} ac {bit0 * ripple}
-vagc agc_pin 0 0
-vtick tick_pin 0 0
 vtest test_pin 0 0
 vclk clk_pin 0 0
 ra2 a2_pin a2 1k
 ra1 a1_pin a1 1k
 ra0 a0_pin a0 1k
-ragc agc_pin agc 1k
-rtick tick_pin tick 1k
 rtest test_pin test 1k
 rclk clk_pin clk 1k
 
-xdut vin vcm iref a2 a1 a0 agc tick test clk vout g2 g1 g0 sdo sdo_valid vdd 0 shrellow
+xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 
 * next stage
 xload vout 0 cap_cmim w=25.8u l=25.8u

@@ -2,7 +2,6 @@ Shrellow test mode, entered at code 0 under a tone
 
 .include ../design/shrellow.spice
 .include ../design/meter_logic.spice
-.include ../design/agc_logic_off.spice
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -22,8 +21,6 @@ rin vin_src vin 10k
 va2 a2_pin 0 0
 va1 a1_pin 0 0
 va0 a0_pin 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0 + 20n} 0)
-vagc agc_pin 0 0
-vtick tick_pin 0 0
 vtest test_pin 0 pwl(0 0 {t_test} 0 {t_test + 20n} {vdd})
 * 5 ns clock edges, as a processor drives them. With 50 ns edges ngspice took
 * most of its time steps inside each edge, and the whole run took about 730 s
@@ -33,12 +30,10 @@ vclk clk_pin 0 pulse(0 {vdd} {t_test - 17.5u} 5n 5n {5u - 5n} 10u)
 ra2 a2_pin a2 1k
 ra1 a1_pin a1 1k
 ra0 a0_pin a0 1k
-ragc agc_pin agc 1k
-rtick tick_pin tick 1k
 rtest test_pin test 1k
 rclk clk_pin clk 1k
 
-xdut vin vcm iref a2 a1 a0 agc tick test clk vout g2 g1 g0 sdo sdo_valid vdd 0 shrellow
+xdut vin vcm iref a2 a1 a0 test clk vout sdo sdo_valid vdd 0 shrellow
 
 * next stage
 xload vout 0 cap_cmim w=25.8u l=25.8u

@@ -1481,20 +1481,25 @@ The level detectors
       built.
 
 agc mode in the channel
-   shrellow now holds word_mux, the channel, lvl_det on vout and v1,
-   logic_power and agc_ctrl, co-simulated through d_cosim
-   (design/agc_logic.spice). Benches that keep agc low include
-   design/agc_logic_off.spice, in which the controller's rail and outputs
-   stay off. The detectors load the channel: an ac run at tt on the
-   extracted channel (signoff sim of the ac bench, no mismatch) gives
-   f0 = 1358.0 Hz, Q = 4.044 and a gain of 1.0029, against f0 = 1367.7 Hz
-   without them in the clean-clone CI run of commit a91b02a.
+   We placed word_mux, lvl_det on vout and v1, logic_power and agc_ctrl
+   co-simulated through d_cosim (design/agc_logic.spice) in shrellow, with
+   the agc, tick and g[2:0] ports (commit 477655a), and took lvl_det and the
+   ports back out after its clean-clone CI run (commit 7a1a440). Every ac
+   run at ss_cold failed there. With lvl_det parked on vout and v1, gmin and
+   source stepping fail at ss_cold, and the transient operating point leaves
+   the channel in a wrong state (a gain of 19.8 at 100 Hz). Shunts of
+   1e15 Ω on every node did not help. The same deck without lvl_det gives
+   f0 = 1255.2 Hz. At tt the detectors' load moved f0 from 1367.7 Hz to
+   1358.0 Hz and Q to 4.044 (signoff sim of the ac bench, no mismatch). So
+   shrellow keeps the channel and the meter, with the bank's detector and
+   timer legs off, until lvl_det converges parked.
 
    benches/agc.sp raises agc at 0.1 ms with a = 6 and tick at 2 kHz, plays
    3 mVrms at f0 (vout about 25 mV peak, between vlo and vhi) and steps to
    60 mVrms at 25 ms. agc_ctrl loads g at 1.25 ms and its clear falls at
-   1.75 ms. The soft window runs from there to the loud step. Runs of the
-   bench on the extracted channel (signoff sim, this tree) gave:
+   1.75 ms, and the soft window runs from there to the loud step. Runs of
+   the bench on the extracted channel (signoff sim, tree of commit 7a1a440)
+   gave:
 
    ========  ========  =========  ===========  ===========  =========
    Corner    hi soft   steps      first step   supply soft  run time
@@ -1504,7 +1509,7 @@ agc mode in the channel
    ff_hot    0         0          1.75 ms      360.3 nW     7.6 min
    ========  ========  =========  ===========  ===========  =========
 
-   Three failures show up, all in lvl_det.
+   Three more failures show up, all in lvl_det.
 
    1. The detectors are slow to start. After en rises, pr settles in about
       3 ms at tt, but nb is still rising at 13 ms (0.375 V, from a schematic
@@ -1517,7 +1522,7 @@ agc mode in the channel
       operating point does not converge (gmin and source stepping fail,
       on the cell alone as well), so the bench starts with agc low and
       waits for the bias.
-   2. At ss_cold the hi latch set during the soft phase and the loop
+   2. At ss_cold the hi latch set during the soft phase, and the loop
       stepped g from 6 to 1 before the loud tone came. No waveform of that
       run was kept. The likely cause is the latch's x node, which is held
       down only by a unit gated by nb, so a leak can set the latch while nb
@@ -1532,7 +1537,7 @@ agc mode in the channel
       R3.2 warns of, moved from the std cells into the latch. A starved
       source on the OR inputs limits it to a few units.
 
-   The agc rows that these failures miss are on the pending list with
-   their figures. agc_ctrl's own power (28.2 nW at the typical Liberty with
-   tick at 2 kHz and an activity of 0.5 on the other inputs,
-   scripts/agc_power.tcl) is added to the supply of the transistor run.
+   agc_ctrl's own power, 28.2 nW at the typical Liberty with tick at 2 kHz
+   and an activity of 0.5 on the other inputs (scripts/agc_power.tcl, the
+   agc bench's post script), is added to the supply of the transistor run.
+   The agc rows are on the pending list with these figures.

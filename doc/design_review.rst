@@ -214,11 +214,12 @@ The last column says whether that run has been made on the current design.
      - agc_power row from a transistor transient with a soft tone between
        the thresholds and with a loud one
      - not met: lvl_det keeps its slow nodes inside and holds each
-       detection in a latch, but the agc bench shows the crowbar inside the
+       detection in a latch, but benches/agc.sp (signoff sim, tree of commit
+       7a1a440, not in CI) shows the crowbar inside the
        latch, where the OR inputs fight the clear device while an arm node
        is low: lvl_det draws 87 to 149 nW with the soft tone and 2.9 µW with
-       a loud one at tt (split-supply run on the schematic); the rows
-       agc_power_soft and agc_power_loud are on the pending list, and a
+       a loud one at tt (split-supply run on the schematic); agc_power is
+       on the pending list, and a
        starved source on the OR inputs is the planned fix (design notes,
        agc mode in the channel)
    * - R3.3
@@ -379,7 +380,7 @@ The last column says whether that run has been made on the current design.
      - partly: each slice is referred to a follower of its own node's DC
        and both half-waves are OR-ed; the cell alone meets the ratio and vlo
        rows with a tone at f0 at every corner without mismatch
-       (benches/lvl_det_f0.sp, clean-clone CI run of commit 7a1a440); the
+       (benches/lvl_det_f0.sp, clean-clone CI run of commit fb02002); the
        bench on the extracted channel over 30 samples is not built yet
    * - R5.2
      - A = 1, a steady 700 Hz tone of about 80 mVrms: vout sits below vlo
@@ -429,11 +430,12 @@ The last column says whether that run has been made on the current design.
      - minor
      - detectors 8 nW or less, agc_ctrl 16 nW or less, total 175 nW or less
      - agc_power row
-     - not met: the agc bench at tt gives 240.8 nW with a soft tone and
-       3127 nW with a loud one (212.6 and 3099 nW of supply plus 28.2 nW of
-       agc_ctrl from the typical Liberty), because the detectors' latches
-       draw 87 nW to 2.9 µW (R3.2); rows agc_power_soft and agc_power_loud
-       on the pending list (design notes, agc mode in the channel)
+     - not met: signoff sim runs of benches/agc.sp on the extracted
+       channel (tree of commit 7a1a440, not in CI) give at tt 240.8 nW
+       with a soft tone and 3127 nW with a loud one (212.6 and 3099 nW of
+       supply plus 28.2 nW of agc_ctrl from the typical Liberty), because
+       the detectors' latches draw 87 nW to 2.9 µW (R3.2); agc_power is on
+       the pending list (design notes, agc mode in the channel)
    * - R5.7
      - word_mux follows g as soon as agc rises, while agc_ctrl's isolated
        outputs read 0 until its first load, so Gm1 is off for 1.5 to 6 ms,
@@ -445,7 +447,7 @@ The last column says whether that run has been made on the current design.
      - partly: word_mux passes a[2:0] until ready rises and never dips the
        word while it changes over (rows agc_word_table, agc_word_changeover
        and agc_word_system at every corner, benches/word_mux_cell.sp,
-       clean-clone CI run of commit 7a1a440); the Icarus loop cases are not
+       clean-clone CI run of commit fb02002); the Icarus loop cases are not
        built yet
    * - R5.8
      - The starved latches power up in either state, so the first tick after
@@ -463,7 +465,7 @@ The last column says whether that run has been made on the current design.
      - vhi and vlo measured with tones at 0.5, 1 and 2·f0
      - the lvl_det bench with tones
      - partly: on the cell alone, benches/lvl_det_f0.sp ramps a tone at
-       f0 in CI (clean-clone CI run of commit 7a1a440), and
+       f0 in CI (clean-clone CI run of commit fb02002), and
        benches/lvl_det_cell.sp ramps 0.5 and 2 f0 on vout and 0.5, 1 and
        2 f0 on v1 outside CI, where two runs stop and v1's ratio at 0.5 f0
        at ss_cold is 2.37 (signoff/pending; design notes, The level

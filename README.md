@@ -117,21 +117,14 @@ more, vhi under the level bench's 2 % point at each corner and no latch
 set at rest. benches/lvl_det_cell.sp ramps the other tones (0.5 and 2 f0
 on vout, 0.5, 1 and 2 f0 on v1) and measures the cell's power with a soft
 tone; it is not in CI yet, because runs stop where a latch flips and v1
-misses the ratio at ss_cold (signoff/pending).
-
-shrellow has the agc, tick and g[2:0] ports. The bank draws the detector
-and timer legs, switched by agc mode, and the channel brings v1 out, so
-lvl_det sits on the extracted channel's vout and v1, with agc_ctrl
-co-simulated. benches/agc.sp raises agc at a = 6 with tick at 2 kHz,
-plays a soft tone at f0 and then a loud one, and gives the rows
-agc_soft_hi, agc_soft_steps, agc_attack, agc_power_soft and
-agc_power_loud. At tt and ff_hot the loop holds g at 6 while the tone is
-soft and steps it to 3 within 1.75 ms of the loud tone. At ss_cold it
-steps down while the tone is still soft, and at tt the latches draw far
-more than the detectors' budget, so those rows are on the pending list
-with their causes (design notes, agc mode in the channel). The detectors'
-thresholds over mismatch samples and from vin on the channel are not run
-yet.
+misses the ratio at ss_cold (signoff/pending). The bank now draws the
+detector and timer legs, switched by agc mode, and the channel brings v1
+out. lvl_det is not placed in shrellow, though: parked on the extracted
+channel, it keeps the operating point at ss_cold from converging, so
+shrellow has no agc, tick or g[2:0] port yet. benches/agc.sp, the
+transient of the loop with agc_ctrl co-simulated, and its findings are
+described in doc/design_notes.rst (agc mode in the channel) and listed in
+signoff/pending.
 
 Rows that are not met, and parts not built yet, are listed with their
 measured figures and reasons in signoff/pending, which CI prints.
@@ -144,13 +137,10 @@ measured figures and reasons in signoff/pending, which CI prints.
 | vin | input | audio input about vcm, from a 10 kΩ source |
 | vcm | input | mid-supply reference, loads gates and the hold switches only |
 | iref | input | PTAT reference current into the pin, 4 nA at 27 C |
-| a2, a1, a0 | input | gain word, A = code for codes 1 to 6, ignored in test mode; in agc mode the largest code the loop may choose; 0 mutes in either mode |
-| agc | input | high: the on-chip loop sets A between 1 and a[2:0] |
-| tick | input | frame clock, 1 kHz nominal (0.5 to 2 kHz), used in agc mode only |
-| test | input | high selects test mode, which overrides agc |
+| a2, a1, a0 | input | gain word, A = code for codes 1 to 6, ignored in test mode |
+| test | input | high selects test mode |
 | clk | input | 100 kHz tester clock, used in test mode only |
 | vout | output | bandpass output, drives a 1 pF next stage |
-| g2, g1, g0 | output | the gain code in force, equal to a[2:0] while agc is low |
 | sdo, sdo_valid | output | test code, 10 bits MSB first while sdo_valid is high |
 
 ## Getting started
@@ -229,13 +219,13 @@ run uses.
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells (xschem), among them word_mux, logic_power and lvl_det of agc mode, filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (the channel with the meter, word_mux, lvl_det, logic_power and agc_ctrl), the co-simulated meter and controller (meter_logic.spice, agc_logic.spice) and both with their rails off for benches that leave them idle (meter_logic_off.spice, agc_logic_off.spice) |
+| design/ | leaf cells (xschem), among them word_mux, logic_power and lvl_det of agc mode, filter_core.spice, biquad.spice, channel.spice (the drawn analog macro), shrellow.spice (channel and the meter), the co-simulated meter (meter_logic.spice) and the meter with its rail off for bandpass-mode benches (meter_logic_off.spice), and agc_ctrl co-simulated and idle (agc_logic.spice, agc_logic_off.spice) for the agc bench |
 | rtl/ | f0_meter.sv and agc_ctrl.sv with their d_cosim wrappers |
 | model/ | real-number SystemVerilog model of the channel, its Icarus testbench and its description |
 | flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone, the block runs of the model bench (model_*.sp) and the meter's Icarus testbenches |
 | layout/ | one Magic Tcl script per drawn cell, and their shared procedures (common.tcl, tgate.tcl, rows.tcl) |
-| scripts/ | Tcl for the command benches (testmode, thd, level, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs, the datasheet plots, agc mode's power from the agc bench and agc_ctrl's Liberty estimate (agc_power.tcl), and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd, level, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs the datasheet plots, agc mode's power from the agc bench and agc_ctrl's Liberty estimate (agc_power.tcl), and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations (shrellow, channel, filter_core), the locked limits and the pending list |
 | doc/ | datasheet with its plots (`make plots`, `make layout-png`), design review table and design notes |
