@@ -13,7 +13,7 @@ va2 a2 0 0
 va1 a1 0 0
 va0 a0 0 {vdd}
 vtest test 0 0
-xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd 0 bias_bank
+xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd 0 vdd vdd 0 bias_bank
 
 * Gm4, one slice, output held at vcm
 vdiff inp vcm dc 0 ac 1

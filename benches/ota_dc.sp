@@ -13,7 +13,7 @@ va0 a0 0 0
 vtest test 0 0
 
 * bank
-xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd 0 bias_bank
+xbank iref a0 a1 a2 test t1a t1b t1c t2 t3 t4 icmp istep irst vcn vcp vdd 0 vdd vdd 0 bias_bank
 
 * Gm1 at A = 6 on the swept common mode, its output held there
 vcm vcm 0 {vdd/2}
