@@ -1484,12 +1484,14 @@ agc mode in the channel
    We placed word_mux, lvl_det on vout and v1, logic_power and agc_ctrl
    co-simulated through d_cosim (design/agc_logic.spice) in shrellow, with
    the agc, tick and g[2:0] ports (commit 477655a), and took lvl_det and the
-   ports back out after its clean-clone CI run (commit 7a1a440). Every ac
-   run at ss_cold failed there. With lvl_det parked on vout and v1, gmin and
-   source stepping fail at ss_cold, and the transient operating point leaves
-   the channel in a wrong state (a gain of 19.8 at 100 Hz). Shunts of
-   1e15 Ω on every node did not help. The same deck without lvl_det gives
-   f0 = 1255.2 Hz. At tt the detectors' load moved f0 from 1367.7 Hz to
+   ports back out after its clean-clone CI run (commit 7a1a440), which was
+   stopped once its ac runs at ss_cold had failed: the nominal run and the
+   ten samples that were read gave no f0. With lvl_det parked on vout and
+   v1, gmin and source stepping fail at ss_cold, and the transient
+   operating point leaves the channel in a wrong state (a gain of 19.8 at
+   100 Hz). A signoff sim ac run at ss_cold with shunts of 1e15 Ω on every
+   node failed the same way. A copy of its deck with the lvl_det instance
+   removed, run in ngspice by hand, gives f0 = 1255.2 Hz. At tt the detectors' load moved f0 from 1367.7 Hz to
    1358.0 Hz and Q to 4.044 (signoff sim of the ac bench, no mismatch). So
    shrellow keeps the channel and the meter, with the bank's detector and
    timer legs off, until lvl_det converges parked.
@@ -1498,8 +1500,9 @@ agc mode in the channel
    3 mVrms at f0 (vout about 25 mV peak, between vlo and vhi) and steps to
    60 mVrms at 25 ms. agc_ctrl loads g at 1.25 ms and its clear falls at
    1.75 ms, and the soft window runs from there to the loud step. Runs of
-   the bench on the extracted channel (signoff sim, tree of commit 7a1a440)
-   gave:
+   the bench on the extracted channel (signoff sim, on the tree of commit
+   477655a before its last change, which only makes the attack figure read
+   about a second when g is not 6 at the loud step) gave:
 
    ========  ========  =========  ===========  ===========  =========
    Corner    hi soft   steps      first step   supply soft  run time
@@ -1511,8 +1514,8 @@ agc mode in the channel
 
    Three more failures show up, all in lvl_det.
 
-   1. The detectors are slow to start. After en rises, pr settles in about
-      3 ms at tt, but nb is still rising at 13 ms (0.375 V, from a schematic
+   1. The detectors are slow to start. After en rises, pr is within 30 mV
+      of its final 0.942 V by 3 ms at tt, but nb is still rising at 13 ms (0.375 V, from a schematic
       run with the cell's supply split off), because nb carries the gates
       of every tail unit, about 40 devices of 80 µm², from 0.25 nA. lo
       first fires at 13.4 ms at tt. The hold-off that follows the load of
@@ -1529,13 +1532,14 @@ agc mode in the channel
       is low. A bias-ready stage that holds the latches clear and done low
       until nb has settled is the planned fix.
    3. The latches draw far more than the cell's budget of 8 nW. With the
-      supplies split (schematic, tt), lvl_det draws 2 to 4 nW while the
+      supplies split (schematic, tt), lvl_det draws 1.5 to 4.5 nW while the
       bias settles, 87 to 149 nW with the soft tone and 2.9 µW with the
-      loud one. Each latch's OR inputs (0.5/0.5 µm pMOS, sources on vdd)
-      fight the clear device for as long as an arm node stays low while
-      agc_ctrl holds clear for a tick. That is the crowbar that review row
-      R3.2 warns of, moved from the std cells into the latch. A starved
-      source on the OR inputs limits it to a few units.
+      loud one. Read from the netlist, and not yet isolated by a run, the
+      likely path is each latch's OR inputs (0.5/0.5 µm pMOS, sources on
+      vdd), which fight the clear device for as long as an arm node stays
+      low while agc_ctrl holds clear for a tick. That is the crowbar that
+      review row R3.2 warns of, moved from the std cells into the latch. A
+      starved source on the OR inputs would limit it to a few units.
 
    agc_ctrl's own power, 28.2 nW at the typical Liberty with tick at 2 kHz
    and an activity of 0.5 on the other inputs (scripts/agc_power.tcl, the

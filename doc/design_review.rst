@@ -214,12 +214,11 @@ The last column says whether that run has been made on the current design.
      - agc_power row from a transistor transient with a soft tone between
        the thresholds and with a loud one
      - not met: lvl_det keeps its slow nodes inside and holds each
-       detection in a latch, but benches/agc.sp (signoff sim, tree of commit
-       7a1a440, not in CI) shows the crowbar inside the
-       latch, where the OR inputs fight the clear device while an arm node
-       is low: lvl_det draws 87 to 149 nW with the soft tone and 2.9 µW with
-       a loud one at tt (split-supply run on the schematic); agc_power is
-       on the pending list, and a
+       detection in a latch, yet with benches/agc.sp's tones (split-supply
+       run on the schematic, not in CI) lvl_det draws 87 to 149 nW with the
+       soft tone and 2.9 µW with a loud one at tt; the likely path, read
+       from the netlist, is the latch's OR inputs fighting the clear device
+       while an arm node is low; agc_power is on the pending list, and a
        starved source on the OR inputs is the planned fix (design notes,
        agc mode in the channel)
    * - R3.3
@@ -431,7 +430,7 @@ The last column says whether that run has been made on the current design.
      - detectors 8 nW or less, agc_ctrl 16 nW or less, total 175 nW or less
      - agc_power row
      - not met: signoff sim runs of benches/agc.sp on the extracted
-       channel (tree of commit 7a1a440, not in CI) give at tt 240.8 nW
+       channel (not in CI; design notes, agc mode in the channel) give at tt 240.8 nW
        with a soft tone and 3127 nW with a loud one (212.6 and 3099 nW of
        supply plus 28.2 nW of agc_ctrl from the typical Liberty), because
        the detectors' latches draw 87 nW to 2.9 µW (R3.2); agc_power is on

@@ -225,7 +225,7 @@ run uses.
 | flow/ | the meter's ORFS configuration, constraints, track and routing hooks, and run.tcl, which runs the flow and reads its figures |
 | benches/ | one ngspice deck for each bench of the sign-off, the ota bench of the OTA alone, core_ac of the core alone, the block runs of the model bench (model_*.sp) and the meter's Icarus testbenches |
 | layout/ | one Magic Tcl script per drawn cell, and their shared procedures (common.tcl, tgate.tcl, rows.tcl) |
-| scripts/ | Tcl for the command benches (testmode, thd, level, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs the datasheet plots, agc mode's power from the agc bench and agc_ctrl's Liberty estimate (agc_power.tcl), and the Python that draws the layout picture |
+| scripts/ | Tcl for the command benches (testmode, thd, level, model, logic), THD, the test-code decoder, the passive crossings, the mismatch split by block, the table of mismatch runs, the datasheet plots, agc mode's power from the agc bench and agc_ctrl's Liberty estimate (agc_power.tcl), and the Python that draws the layout picture |
 | tests/ | tests of those scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations (shrellow, channel, filter_core), the locked limits and the pending list |
 | doc/ | datasheet with its plots (`make plots`, `make layout-png`), design review table and design notes |
