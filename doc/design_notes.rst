@@ -1545,3 +1545,17 @@ agc mode in the channel
    and an activity of 0.5 on the other inputs (scripts/agc_power.tcl, the
    agc bench's post script), is added to the supply of the transistor run.
    The agc rows are on the pending list with these figures.
+
+   Three slips showed up in the clean-clone CI runs of this work. In the
+   run of commit 477655a, the command benches (thd, testmode, level) still
+   listed only the channel among their cells, so their decks met word_mux
+   as an unknown subcircuit; commit 7a1a440 listed it with lvl_det and
+   logic_power, and the list went back with the top. In the run of commit
+   f3ef61e, the OTA benches (benches/ota.sp, ota_dc.sp) still gave the bank
+   its old pin list, which the grep for channel and filter_core instances
+   had missed; they now tie den low and idet and itimer to vdd. In the same
+   run, the test-mode transient at ff_hot stopped at 5.05 ms with "time
+   reversal in Icarus Shim VPI" from d_cosim, while tt and ss_cold gave
+   their codes. The same bench ran through at every corner in the CI run of
+   commit a91b02a; the cause is not found yet, and its three rows are on
+   the pending list.
