@@ -65,7 +65,7 @@ is judged at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
 | Largest gain error, codes 1 to 6, whole channel with its logic, tt | ≤ 10 % | 2.81 % | channel |
 | Largest move of f0 or Q over codes 1 to 6 | ≤ 5 % | 0.25 to 0.49 % | codes |
 | Q from the step response, A = 1 | 3.2 to 4.8 | 3.987 to 4.041 | ring |
-| Settling of vout after a supply ramp | ≤ 10 ms | 5.23 to 6.20 ms | powerup |
+| Settling of vout after a supply ramp, with iref already flowing when the ramp starts | ≤ 10 ms | 5.23 to 6.20 ms | powerup |
 | First test code after test entry | ≤ 6 ms | 2.62 to 3.10 ms | testmode |
 | Code against vout's two-period time | ±2 counts | −0.37 to +0.12 counts | testmode |
 | f0 from the code against the bandpass f0 | ±3 % | +0.63 to +0.85 % | testmode |
@@ -141,7 +141,7 @@ measured figures and reasons in signoff/pending, which CI prints.
 | test | input | high selects test mode |
 | clk | input | 100 kHz tester clock, used in test mode only |
 | vout | output | bandpass output, drives a 1 pF next stage |
-| sdo, sdo_valid | output | test code, 10 bits MSB first while sdo_valid is high |
+| sdo, sdo_valid | output | test code, 10 bits MSB first while sdo_valid is high; a new frame after every two periods while test is high, of which only the first after test entry is the f0 code and later ones read f0 low |
 
 ## Getting started
 
